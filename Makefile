@@ -1,17 +1,25 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= function
 CORNER ?= tt
 VCTRL ?= 0.6
 
-.PHONY: all demo test pytest signoff sim decks clean
+.PHONY: all demo test pytest signoff sim decks crossings layout layout-png clean
 
-all: decks
+all: decks layout
 
 # Loop benches are typed out by a script; remake them when it changes.
 decks:
 	$(PYTHON) benches/make_decks.py
+
+# Drawn core (fvc, opamp): GDS for the core configuration, pictures for the docs.
+layout:
+	$(PYTHON_EXE) layout/core.py --out build/layout
+
+layout-png:
+	$(PYTHON_EXE) layout/core.py --out build/layout --png doc
 
 demo:
 	$(PYTHON) benches/demo.py $(VCTRL)
@@ -21,7 +29,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -32,3 +40,7 @@ sim:
 
 clean:
 	rm -rf build
+
+# Block benches at the crossings of the supply, temperature and process ranges (outside CI)
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 2

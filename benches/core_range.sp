@@ -69,9 +69,10 @@ if c_f_pf <= 0
 end
 
 * TUNING CURVE
-* Ten periods of clk_pad after three settling cycles. Rising edges are counted first, and a point
-* with fewer than 14 in 10 us is taken as stopped (f = 0), which is expected at the top of the vc
-* range. The count keeps meas from failing there.
+* Ten periods of clk_pad after 2 us, which cover the settling of the tails' gate-line filter. Rising
+* edges after 2 us are counted first, and a point with fewer than 12 in the last 10 us is taken as
+* stopped (f = 0), which is expected at the top of the vc range. The count keeps meas from failing
+* there.
 let vcs = vector(9)
 compose vcs values 0 0.3 0.5 0.65 0.8 0.95 1.1 1.25 1.4
 let npts = length(vcs)
@@ -81,19 +82,20 @@ while k < npts
   let vnow = vcs[k]
   alterparam vc_v = $&vnow
   reset
-  tran 0.5n 10u 0 1n
+  tran 0.5n 12u 0 1n
   let above = v(clk_pad) gt $half
   let last = length(above) - 1
   let prior = length(above) - 2
   let now_high = above[1,$&last]
   let was_high = above[0,$&prior]
-  let rises = now_high*(1 - was_high)
+  let settled = time[1,$&last] gt 2u
+  let rises = now_high*(1 - was_high)*settled
   let edges = mean(rises)*length(rises)
-  if edges >= 14
+  if edges >= 12
     let t_start = -1
     let t_stop = -1
-    meas tran t_start when v(clk_pad)=$half rise=3
-    meas tran t_stop when v(clk_pad)=$half rise=13
+    meas tran t_start when v(clk_pad)=$half rise=1 td=2u
+    meas tran t_stop when v(clk_pad)=$half rise=11 td=2u
     if t_start <= 0
       echo "ERROR: edge measure failed at vc = $&vnow"
       quit 1

@@ -15,7 +15,7 @@ import make_decks  # noqa: E402
 import measure  # noqa: E402
 import post  # noqa: E402
 
-CELLS = ["multivibrator", "tails", "fvc", "opamp", "output_buffer"]
+CELLS = ["multivibrator", "tails", "fvc_phases", "fvc", "opamp", "output_buffer"]
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck

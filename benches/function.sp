@@ -3,8 +3,10 @@ monoloop whole circuit from enable at 0.6 V control
 
 * Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
 * 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
-* left 0.46 % of scatter, which the ringing figure would read as ringing.
-.option reltol=3e-4
+* left 0.46 % of scatter, which the ringing figure would read as ringing. The
+* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter. Device bypass took a
+* fifth off the time and moved the frequency at 0.6 V by 0.05 %.
+.option reltol=3e-4 bypass=1
 
 .include benches/sources.inc
 .include benches/replica.inc
@@ -27,6 +29,8 @@ set wr_singlescale
 set wr_vecnames
 save v(clock) v(vdd) v(tsense)
 let enable = 0.5e-6
+let wait = 2e-05
+set wait_text = $&wait
 set tags = ( v0p6 )
 let controls = vector(2)
 let controls[0] = 0.6
@@ -57,13 +61,14 @@ while k < 1
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
-  let tstop = enable + 25e-6 + 26 / (vc * 7e6)
+  let f_ref = vc / ($r_text * c_f)
+  let tstop = enable + wait + 22 / f_ref
   set tstop_text = $&tstop
   tran 0.5n $tstop_text
   let position = k + 1
   set tag = $tags[$&position]
   wrdata wave_{$tag}.txt v(clock)
-  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable" >> runs.txt
+  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable wait=$wait_text" >> runs.txt
   destroy all
   let k = k + 1
 end

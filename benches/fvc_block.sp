@@ -20,8 +20,9 @@ Xclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * DEVICE UNDER TEST
 * vc_init is tied to vref as in the product top.
-Xfvc vdd vss run clk vref vctrl vref sum vc fvc
-Xamp vdd vss run ibias nbias vss sum vc opamp
+Xphases vdd vss run nbias clk phb1 phb2 pha1 pha1_b soft fin hold hold_b wake fvc_phases
+Xfvc vdd vss hold hold_b phb1 phb2 pha1 pha1_b soft fin vref vctrl vref sum vc fvc
+Xamp vdd vss run wake ibias nbias vss sum vc opamp
 
 * LOADS
 * one unit NMOS gate on nbias, and the tails' gate on vc
@@ -54,7 +55,7 @@ Vrci rci 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save vdd vc sum vctrl vref xfvc.plate_a xfvc.plate_b xfvc.phb1 xfvc.phb2 vrr#branch vrc#branch vrci#branch
+save vdd vc sum vctrl vref xfvc.plate_a xfvc.plate_b phb1 phb2 vrr#branch vrc#branch vrci#branch
 
 * R AND C AT THIS CORNER
 op
@@ -130,11 +131,11 @@ while k <= ncycles
   let b2_fall = -1
   let b1_rise = -1
   let b1_next = -1
-  meas tran b1_fall when v(xfvc.phb1)=$&half fall=$&k td=$&tstart
-  meas tran b2_rise when v(xfvc.phb2)=$&half rise=1 td=$&b1_fall
-  meas tran b2_fall when v(xfvc.phb2)=$&half fall=1 td=$&b2_rise
-  meas tran b1_rise when v(xfvc.phb1)=$&half rise=1 td=$&b2_fall
-  meas tran b1_next when v(xfvc.phb1)=$&half fall=1 td=$&b1_rise
+  meas tran b1_fall when v(phb1)=$&half fall=$&k td=$&tstart
+  meas tran b2_rise when v(phb2)=$&half rise=1 td=$&b1_fall
+  meas tran b2_fall when v(phb2)=$&half fall=1 td=$&b2_rise
+  meas tran b1_rise when v(phb1)=$&half rise=1 td=$&b2_fall
+  meas tran b1_next when v(phb1)=$&half fall=1 td=$&b1_rise
   if b1_fall < 0 or b2_rise < 0 or b2_fall < 0 or b1_rise < 0 or b1_next < 0
     let failed = failed + 1
   end

@@ -63,17 +63,17 @@ let half = 0.5*v(vdd)
 destroy all
 
 * VC FOR 10 MHZ
-* Secant search on the running core, over eight periods after two settling ones. The first step
-* assumes the typical slope of -18 MHz/V. vc stops at 0, where the tails reach their clamp, and a
+* Secant search on the running core, over eight periods after ten settling ones, which cover the
+* settling of the tails' gate-line filter. The first step assumes the typical slope of -18 MHz/V. vc stops at 0, where the tails reach their clamp, and a
 * corner whose core cannot reach 10 MHz is taken at that top frequency instead. The last run also
 * gives the ramp slope on src_b, at the middle of a falling ramp.
 while done = 0
   alter vvc dc = $&vc_now
-  tran 0.2n 1.2u 0 0.2n
+  tran 0.2n 3u 0 0.2n
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(clk_pad)=$&half rise=3
-  meas tran t_last when v(clk_pad)=$&half rise=11
+  meas tran t_first when v(clk_pad)=$&half rise=11
+  meas tran t_last when v(clk_pad)=$&half rise=19
   if t_first <= 0
     echo "ERROR: core does not oscillate at vc = $&vc_now"
     quit 1
@@ -101,7 +101,7 @@ while done = 0
     meas tran ramp_bottom min ramp from=$&t_first to=$&t_last
     let ramp_mid = 0.5*(ramp_top + ramp_bottom)
     let t_mid = -1
-    meas tran t_mid when v(src_b)=$&ramp_mid fall=3
+    meas tran t_mid when v(src_b)=$&ramp_mid fall=1 td=$&t_first
     if t_mid <= 0
       echo "ERROR: no falling ramp on src_b"
       quit 1
@@ -156,15 +156,32 @@ end
 destroy all
 
 * TAIL CURRENT NOISE
-* tail_b alone, read at 10 MHz where the mirrored bias noise is flat. The summary also shows that the
-* degeneration resistor makes noise, which a silent kit resistor would not.
+* The spectrum of tail_b's current is weighted by the half-period ramp, sinc^2(pi f T/2), and by the
+* loop's high pass at 1/(2 pi tau), because the loop corrects slower noise. tau is the slowest
+* corner's 2 us. The spectrum is far from flat (flicker noise reaches past 1 MHz, and the tails'
+* gate line has a pole), so its 10 MHz level, printed for reference, would misjudge a filter on the
+* gate line. The summary also shows that the degeneration resistor makes noise, which a silent kit
+* resistor would not.
 option sparse
-noise v(fz_ib) vvc dec 10 1meg 100meg 1
+noise v(fz_ib) vvc dec 50 10k 1g 1
 let rdeg_noise = onoise_total_r.xfz_tails.xrdeg.rbody
 setplot noise1
-let i_psd = onoise_spectrum[10]^2
+let npts = length(frequency)
+let fhz = real(frequency)
+let x = pi*fhz/(2e6*const.f_now)
+let window = (sin(x)/x)^2
+let highpass = fhz^2/(fhz^2 + (1/(2*pi*2e-6))^2)
+let weighted = onoise_spectrum^2*window*highpass
+let df = fhz[1,npts-1] - fhz[0,npts-2]
+let area = mean(0.5*(weighted[1,npts-1] + weighted[0,npts-2])*df)*(npts - 1)
+let i_psd_10mhz = onoise_spectrum[150]^2
 setplot const
-let i_psd = noise1.i_psd
+let i_area = noise1.area
+let i_psd_10mhz = noise1.i_psd_10mhz
+if i_area <= 0
+  echo "ERROR: no tail current noise"
+  quit 1
+end
 if noise2.rdeg_noise <= 0
   echo "ERROR: the degeneration resistor makes no noise"
   quit 1
@@ -181,13 +198,13 @@ destroy all
 * PERIOD JITTER
 * Each period holds two crossings. A crossing moves by the threshold noise over the ramp slope, and
 * by the charge that tail_b's noise puts on C_T over the half-period ramp. Both are taken as
-* independent, and the tail noise as white at its 10 MHz level. The figure leaves out the flicker
-* noise of the tails that builds up over many cycles, the comparator's and the buffer's own noise,
-* and the loop's noise on vc. The threshold noise counts its flicker part in full at each crossing,
-* and the frozen operating point ignores how the noise grows as pair_b turns on.
+* independent. The figure leaves out the tail noise that the loop corrects, the comparator's and
+* the buffer's own noise, and the loop's noise on vc. The threshold noise counts its flicker part
+* in full at each crossing, and the frozen operating point ignores how the noise grows as pair_b
+* turns on.
 let period = 1e-6/f_now
 let threshold_var = (v_threshold/slope)^2
-let ramp_var = i_psd/2*(period/2)/i_tail^2
+let ramp_var = i_area*(period/2)^2/i_tail^2
 let sigma = sqrt(2*(threshold_var + ramp_var))
 
 * The ramp capacitance is the frozen tail current over the measured slope, so it holds the
@@ -206,7 +223,8 @@ let f_mhz = f_now
 let vc_v = vc_now
 let tail_ua = i_tail*1e6
 let ramp_cap_pf = c_ramp*1e12
-let tail_noise_pa_rthz = sqrt(i_psd)*1e12
+let tail_noise_pa_rthz = sqrt(i_area*period)*1e12
+let tail_noise_10mhz_pa_rthz = sqrt(i_psd_10mhz)*1e12
 let threshold_noise_uv = v_threshold*1e6
 let threshold_jitter_ps = sqrt(threshold_var)*1e12
 let ramp_jitter_ps = sqrt(ramp_var)*1e12
@@ -216,6 +234,7 @@ print vc_v
 print tail_ua
 print ramp_cap_pf
 print tail_noise_pa_rthz
+print tail_noise_10mhz_pa_rthz
 print threshold_noise_uv
 print threshold_jitter_ps
 print ramp_jitter_ps

@@ -7,8 +7,26 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
+# WINDOWS
+# Every run starts from enable with vc_init on vref, as in the product, and counts 22
+# cycles after WAIT: the reset hold lasts about 1.6 us, and settling to the 0.05 % of the
+# window halves check takes 10 tau of the slowest corner after it. The mismatch bench runs
+# at the typical corner alone, whose tau is 1.3 us. The window halves check in
+# benches/measure.py fails any run that is not locked by then.
+WAIT = 20e-6
+WAIT_TYPICAL = 15e-6
+CYCLES = 22              # 20 whole cycles counted, two spare for a low frequency
+SETTLE_STOP = 27e-6      # settling within 1 % takes 12 us at slow, then a 10 us window
+STARTUP_STOP = 30e-6
+STARTUP_WINDOW = 10e-6   # the settling measure's final window
+
+
+def tag(vctrl, suffix=""):
+    return f"v{vctrl:.1f}".replace(".", "p") + suffix
+
+
 # Each run: tag, control voltage, supply (None: the corner's), temperature
-# (None: the corner's), vc_init (None: tied to vref, or "vss"/"vdd").
+# (None: the corner's), and vc_init (None: tied to vref, or "vss"/"vdd").
 BENCHES = {
     "function": {
         "title": "monoloop whole circuit from enable at 0.6 V control",
@@ -17,37 +35,36 @@ BENCHES = {
     },
     "accuracy": {
         "title": "monoloop accuracy against f = Vctrl/(R C Vref) at 0.2, 0.6 and 1.0 V",
-        "runs": [("v0p2", 0.2, None, None, None),
-                 ("v0p6", 0.6, None, None, None),
-                 ("v1p0", 1.0, None, None, None)],
+        "runs": [(tag(v), v, None, None, None) for v in (0.2, 0.6, 1.0)],
     },
     "linearity": {
         "title": "monoloop frequency at five control points for the best-fit line",
-        "runs": [(f"v{v:.1f}".replace(".", "p"), v, None, None, None)
-                 for v in (0.2, 0.4, 0.6, 0.8, 1.0)],
+        "runs": [(tag(v), v, None, None, None) for v in (0.2, 0.4, 0.6, 0.8, 1.0)],
     },
     "mismatch": {
         "title": "monoloop frequency at 0.6 V control for one mismatch sample",
+        "wait": WAIT_TYPICAL,
         "runs": [("v0p6", 0.6, None, None, None)],
     },
     "tempco": {
         "title": "monoloop f R C at 0, 27 and 85 C, 0.2 and 1.0 V control",
-        "runs": [(f"v{v:.1f}_t{t}".replace(".", "p"), v, None, t, None)
-                 for v in (0.2, 1.0) for t in (0, 27, 85)],
+        "runs": [(tag(v, f"_t{t}"), v, None, t, None) for v in (0.2, 1.0) for t in (0, 27, 85)],
     },
     "supply": {
         "title": "monoloop frequency at 1.62 and 1.98 V supply, 0.2 and 1.0 V control",
-        "runs": [(f"v{v:.1f}_s{s:.2f}".replace(".", "p"), v, s, None, None)
+        "runs": [(tag(v, f"_s{s:.2f}".replace(".", "p")), v, s, None, None)
                  for v in (0.2, 1.0) for s in (1.62, 1.98)],
     },
     "settle": {
         "title": "monoloop settling from enable at 0.2 and 1.0 V control",
-        "stop": "settle",
+        "stop": SETTLE_STOP,
         "runs": [("v0p2", 0.2, None, None, None),
                  ("v1p0", 1.0, None, None, None)],
     },
     "startup": {
         "title": "monoloop start-up with vc_init at vss and at vdd, 0.6 V control",
+        "stop": STARTUP_STOP,
+        "wait": STARTUP_STOP - STARTUP_WINDOW,
         "runs": [("init_vss", 0.6, None, None, "vss"),
                  ("init_vdd", 0.6, None, None, "vdd")],
     },
@@ -63,8 +80,10 @@ HEADER = """\
 
 * Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
 * 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
-* left 0.46 % of scatter, which the ringing figure would read as ringing.
-.option reltol=3e-4
+* left 0.46 % of scatter, which the ringing figure would read as ringing. The
+* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter. Device bypass took a
+* fifth off the time and moved the frequency at 0.6 V by 0.05 %.
+.option reltol=3e-4 bypass=1
 
 .include benches/sources.inc
 .include benches/replica.inc
@@ -81,9 +100,9 @@ Xload vddb 0 clock pad_load
 """
 
 TOP_INIT = """\
-* vc_init from 1 kohm, at init_v plus init_share of the supply
-.param init_v=0 init_share=0
-Vinit init_src 0 {init_v + init_share*vsup}
+* vc_init from 1 kohm, at a share of the supply
+.param init_share=0
+Vinit init_src 0 {init_share*vsup}
 Rinit init_src vc_init 1k
 
 Xdut vdd 0 run vctrl vref ibias vc_init clock monoloop_analog
@@ -106,6 +125,8 @@ set wr_singlescale
 set wr_vecnames
 save v(clock) v(vdd) v(tsense){saves}
 let enable = 0.5e-6
+let wait = {wait:g}
+set wait_text = $&wait
 {tables}
 let k = 0
 while k < {count}
@@ -130,6 +151,7 @@ while k < {count}
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
+  let f_ref = vc / ($r_text * c_f)
   let tstop = {stop}
   set tstop_text = $&tstop
   tran 0.5n $tstop_text
@@ -137,7 +159,7 @@ while k < {count}
   let position = k + 1
   set tag = $tags[$&position]
   wrdata wave_{{$tag}}.txt v(clock)
-  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable" >> runs.txt
+  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable wait=$wait_text" >> runs.txt
   destroy all
   let k = k + 1
 end
@@ -145,18 +167,13 @@ end
 .end
 """
 
-STOPS = {
-    "window": "enable + 25e-6 + 26 / (vc * 7e6)",
-    "settle": "enable + 40e-6",
-}
-
 INIT = """\
   let share = inits[k]
   alterparam init_share = $&share
 """
 
 CURRENT = """\
-  let from = enable + 25e-6
+  let from = enable + $wait_text
   meas tran i_vdd avg i(Vdd) from=$&from to=$tstop_text
   meas tran i_vref avg i(Vref) from=$&from to=$tstop_text
   meas tran i_vctrl avg i(Vctrl) from=$&from to=$tstop_text
@@ -174,9 +191,8 @@ def vector(name, values):
 
 def deck(name, spec):
     runs = spec["runs"]
-    tags = " ".join(run[0] for run in runs)
     tables = [
-        f"set tags = ( {tags} )",
+        f"set tags = ( {' '.join(run[0] for run in runs)} )",
         vector("controls", [run[1] for run in runs]),
         vector("supplies", [run[2] or 0 for run in runs]),
         # -273 keeps the corner's own temperature
@@ -189,13 +205,14 @@ def deck(name, spec):
     product = spec.get("top") == "monoloop"
     text = HEADER.format(title=spec["title"]) + "\n"
     text += TOP_PRODUCT if product else TOP_INIT if moves_init else TOP_ANALOG
-    saves = " i(Vdd) i(Vref) i(Vctrl)" if spec.get("current") else ""
+    stop = spec.get("stop")
     text += "\n" + CONTROL.format(
-        saves=saves,
+        saves=" i(Vdd) i(Vref) i(Vctrl)" if spec.get("current") else "",
+        wait=spec.get("wait", WAIT),
         tables="\n".join(tables),
         count=len(runs),
         init=INIT.rstrip("\n") if moves_init else "",
-        stop=STOPS[spec.get("stop", "window")],
+        stop=f"enable + {stop:g}" if stop else f"enable + wait + {CYCLES} / f_ref",
         measure=CURRENT if spec.get("current") else "",
     )
     return text

@@ -12,7 +12,7 @@ Vtarget target 0 {vdd/2}
 Ibias_a vdd_bias ibias_a 5u
 Rbias_a vdd_bias ibias_a 10meg
 Cnbias_a nbias_a 0 300f
-Xdut_a vdd_a 0 run ibias_a nbias_a 0 sum_a drive_a opamp
+Xdut_a vdd_a 0 run 0 ibias_a nbias_a 0 sum_a drive_a opamp
 Vprobe_a vc_a drive_a dc 0 ac 1
 Cint_a vc_a sum_a 12p
 Cload_a vc_a 0 300f
@@ -27,7 +27,7 @@ Lservo_a servo_a sum_a 1g
 Ibias_b vdd_bias ibias_b 5u
 Rbias_b vdd_bias ibias_b 10meg
 Cnbias_b nbias_b 0 300f
-Xdut_b vdd_b 0 run ibias_b nbias_b 0 sum_b drive_b opamp
+Xdut_b vdd_b 0 run 0 ibias_b nbias_b 0 sum_b drive_b opamp
 Vprobe_b vc_b drive_b dc 0
 Iinj_b 0 vc_b dc 0 ac 1
 Cint_b vc_b sum_b 12p

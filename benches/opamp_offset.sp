@@ -8,7 +8,7 @@ Rbias vdd ibias 10meg
 Cnbias nbias 0 200f
 
 * DEVICE UNDER TEST
-Xdut vdd 0 run ibias nbias 0 inn out opamp
+Xdut vdd 0 run 0 ibias nbias 0 inn out opamp
 
 * The servo holds out at mid-supply by moving inn, so v(inn) is the offset that the loop sees.
 Vtarget target 0 {vdd/2}

@@ -12,10 +12,11 @@ Rbias vdd ibias 10meg
 Xen vddb 0 0 vddb vddb run sky130_fd_sc_hd__buf_2
 
 * LOOP WITH A PROBE AT THE OP-AMP OUTPUT
-Xopamp vdd 0 run ibias nbias 0 sum amp_out opamp
+Xopamp vdd 0 run wake ibias nbias 0 sum amp_out opamp
 Vprobe vc amp_out dc 0 ac 0
 Iprobe 0 vc dc 0 ac 0
-Xfvc vdd 0 run clk vref vctrl vref sum vc fvc
+Xphases vdd 0 run nbias clk phb1 phb2 pha1 pha1_b soft fin hold hold_b wake fvc_phases
+Xfvc vdd 0 hold hold_b phb1 phb2 pha1 pha1_b soft fin vref vctrl vref sum vc fvc
 Xtails vdd 0 run nbias vc src_a src_b tails
 Xcore vdd 0 run nbias src_a src_b drn_a drn_b multivibrator
 Xbuffer vdd 0 run nbias drn_a drn_b clk_core clk_pad output_buffer

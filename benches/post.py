@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-WINDOW_DELAY = 25e-6     # 10 tau of the slowest corner after enable
 SPAN_HZ = 8e6            # 2 to 10 MHz
 SETTLE_WINDOW = 10e-6
 
@@ -19,9 +18,15 @@ def edges_of(folder, run):
     return measure.rising_edges(time, value, run["vdd"] / 2)
 
 
+def window_start(run):
+    """Enable plus the wait that the deck gave this run before its window."""
+    if run.get("wait", 0) <= 0:
+        raise MeasureError(f"run {run['tag']} has no wait before its window")
+    return run["enable"] + run["wait"]
+
+
 def locked_frequency(folder, run):
-    edges = edges_of(folder, run)
-    return measure.window_frequency(edges, run["enable"] + WINDOW_DELAY)
+    return measure.window_frequency(edges_of(folder, run), window_start(run))
 
 
 def reference(run):
@@ -127,7 +132,7 @@ def startup(folder, runs):
             edges = edges_of(folder, run)
             settle_time, ring, final = measure.settling(
                 edges, run["enable"], SETTLE_WINDOW)
-            frequency = measure.window_frequency(edges, run["enable"] + WINDOW_DELAY)
+            frequency = measure.window_frequency(edges, window_start(run))
         except MeasureError as error:
             print(f"# start {run['tag']} did not lock: {error}")
             locked = 0

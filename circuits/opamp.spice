@@ -1,4 +1,4 @@
-.subckt opamp vdd vss run ibias nbias inp inn out
+.subckt opamp vdd vss run wake ibias nbias inp inn out
 
 * ENABLE
 Xrun_n run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -95,6 +95,10 @@ Xcp_b n1 pcas mb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=1
 Xoff_md md run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * n1 high turns the driver off, so the FVC can force out while run is low
 Xoff_n1 n1 run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While wake is high the driver is diode-connected, so n1 sits at its own operating point when the
+* FVC's hold lets go. Without it the first stage rails n1 against the hold and out runs down
+* by about 0.4 V at release, taking sum with it.
+Xwake_sw n1 wake out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide enough to keep n1 within about 10 mV of out
 
 * SECOND STAGE, 50 uA
 * Short driver for gm with little gate charge, because the non-dominant pole sets the phase margin.
@@ -117,10 +121,5 @@ Xload10 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 p
 * Cc is about 1 pF. Rz puts the zero in the left half plane near the crossover, which buys the margin at fast.
 Xcc n1 cc_r sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrz cc_r out vss sky130_fd_pr__res_high_po w=0.35 l=5
-
-* WIRE LOADS
-* sum carries its wire load in fvc.spice.
-Cw_nbias nbias vss 30f ; estimated wire load, nbias runs to the tails, the core and the buffer
-Cw_out out vss 15f ; estimated wire load, vc runs to the tails' V-to-I
 
 .ends opamp

@@ -26,8 +26,15 @@ Xndiode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74
 * MATCHED TAILS
 * 3.8 times the diode, about 19 uA each at vc = 0, which puts the clamp at 9.6 MHz at slow.
 * Low current density keeps them saturated with src_a and src_b down at 0.3 V.
-Xtail_a src_a ngate vss vss sky130_fd_pr__nfet_01v8 w=22.9 l=1 nf=1 ad=6.641 as=6.641 pd=46.38 ps=46.38
-Xtail_b src_b ngate vss vss sky130_fd_pr__nfet_01v8 w=22.9 l=1 nf=1 ad=6.641 as=6.641 pd=46.38 ps=46.38
+Xtail_a src_a ngate_f vss vss sky130_fd_pr__nfet_01v8 w=22.9 l=1 nf=1 ad=6.641 as=6.641 pd=46.38 ps=46.38
+Xtail_b src_b ngate_f vss vss sky130_fd_pr__nfet_01v8 w=22.9 l=1 nf=1 ad=6.641 as=6.641 pd=46.38 ps=46.38
+
+* GATE LINE FILTER
+* The mirror chain ahead of the tails (the I_top unit, the bias master and the diodes) makes about
+* 90 % of the tail noise. A pole near 0.8 MHz removes it between there and 10 MHz, where it sets
+* the period jitter, and stays at least six times above the loop bandwidth at every corner.
+Xfilt_r ngate ngate_f vss sky130_fd_pr__res_high_po w=0.35 l=99 ; about 100 kOhm
+Xfilt_c ngate_f vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; about 1.6 pF, with 0.3 pF of tail gates
 
 * DISABLE
 Xoff_p diff run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,6 +42,6 @@ Xoff_n ngate run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 
 * WIRE LOADS
 * src_a and src_b carry theirs in multivibrator.spice, vc in opamp.spice.
-Cw_ngate ngate vss 10f ; estimated wire load, the gate line runs to the tails on both sides of the core
+Cw_ngate ngate_f vss 10f ; estimated wire load, the gate line runs to the tails on both sides of the core
 
 .ends tails

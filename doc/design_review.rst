@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand at the worst
 corner and reported faults that they could show. The plan was fixed and no
 requirement was eased. A second review of the plan added cases 15 to 18, and
-case 19 was found while the loop benches were written.
+case 19 was found while the loop benches were written. Cases 20 to 24 come from
+the review of the first landing and from drawing the core.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +156,42 @@ case 19 was found while the loop benches were written.
      - None in the circuit: the drop is outside the IP. The benches drive
        vref through 1 kOhm, so the accuracy row carries it.
      - accuracy row at every corner
+   * - 20
+     - At enable the op-amp's second stage woke before its first stage and
+       pulled vc to about 0.24 V and sum to about -0.65 V for 0.8 us, which
+       forward-biased the junctions on sum.
+     - risks accuracy and start-up
+     - The FVC's reset hold is released about 1.6 us after run, from a ramp
+       discharged by the bias, and the op-amp's driver is diode-connected
+       until then. A delay alone still left -0.36 V at fast.
+     - start row (start_sum_low, at least -0.3 V) at every corner
+   * - 21
+     - The jitter estimate was 0.18 to 0.26 % against the 0.1 % stretch row,
+       dominated by the I_top mirror chain ahead of the tails.
+     - stretch row, gates nothing
+     - Three attempts recorded (larger I_top with a smaller mirror ratio,
+       longer mirrors, an RC filter on the tails' gate line). The filter is
+       kept, 0.175 % at fast, still missed.
+     - jitter bench at every corner; signoff/pending (jitter_stretch)
+   * - 22
+     - The drawn fvc would have carried the phase generator, which is logic
+       with no matching need.
+     - none
+     - The phase generator is its own leaf block, fvc_phases, which stays
+       schematic. The drawn fvc holds the switches, C_F, R, C_int and reset.
+     - fvc_block at every corner; LVS of fvc in signoff/core.toml
+   * - 23
+     - The first C_F drawing put 30 fF of plate A metal over plate B, a 6 %
+       packet error on the extracted fvc.
+     - breaks accuracy once extracted
+     - One via3 pad for each unit, the plate A trunk over no m3, two bottom
+       plates joined on m2. 1.6 fF remain (0.3 %).
+     - fvc_block and accuracy with the extracted core at every corner
+   * - 24
+     - CI took about 370 CPU-minutes against 150, which would not land on a
+       2-core machine.
+     - breaks the CI budget
+     - Three attempts recorded: coarser numerics (rejected), shorter windows
+       with device bypass and a lighter pad load (kept), vc_init presets
+       (not kept). Still over the budget.
+     - CPU time that .ci/run prints; signoff/pending (ci_cpu_time)

@@ -228,24 +228,48 @@ def run_post(folder, bench):
                           capture_output=True, text=True)
 
 
-def test_post_function_on_a_known_clock(tmp_path):
-    time, value = square(6.06e6, 0.5, 32e-6, step=2e-10)
-    write_wave(tmp_path / "wave_v0p6.txt", time, value)
-    (tmp_path / "runs.txt").write_text(
-        "tag=v0p6 vctrl=0.6 vdd=1.8 r_ohm=200e3 c_f=0.5e-12 enable=1e-6\n")
-    result = run_post(tmp_path, "function")
+RUN_V0P6 = "tag=v0p6 vctrl=0.6 vdd=1.8 r_ohm=200e3 c_f=0.5e-12 enable=1e-6"
+
+
+def post_function(folder, run_line, wave=None):
+    """post.py function on one run line, with its clock written first when given."""
+    if wave is not None:
+        write_wave(folder / "wave_v0p6.txt", *wave)
+    (folder / "runs.txt").write_text(run_line + "\n")
+    return run_post(folder, "function")
+
+
+def figures_of(result):
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def test_post_function_on_a_known_clock(tmp_path):
+    wave = square(6.06e6, 0.5, 32e-6, step=2e-10)
+    figures = figures_of(post_function(tmp_path, RUN_V0P6 + " wait=25e-6", wave))
     assert float(figures["error_pct"]) == pytest.approx(1.0, rel=1e-3)
     assert float(figures["f_mhz"]) == pytest.approx(6.06, rel=1e-5)
 
 
 def test_post_fails_on_a_missing_wave(tmp_path):
-    (tmp_path / "runs.txt").write_text(
-        "tag=v0p6 vctrl=0.6 vdd=1.8 r_ohm=200e3 c_f=0.5e-12 enable=1e-6\n")
-    result = run_post(tmp_path, "function")
+    result = post_function(tmp_path, RUN_V0P6 + " wait=25e-6")
     assert result.returncode == 1
     assert "missing waveform" in result.stderr
+
+
+def test_post_refuses_a_run_without_its_wait(tmp_path):
+    result = post_function(tmp_path, RUN_V0P6, square(6.06e6, 0.5, 32e-6, step=2e-10))
+    assert result.returncode == 1
+    assert "no wait" in result.stderr
+
+
+def test_post_counts_from_enable_plus_the_runs_wait(tmp_path):
+    # 6.3 MHz until 8 us, then 6.06 MHz: a window from 9 us sees only the second
+    early, early_value = square(6.3e6, 0.5, 8e-6, step=2e-10)
+    late, late_value = square(6.06e6, 0.5, 8e-6, step=2e-10)
+    wave = (list(early) + list(late[1:] + early[-1]), list(early_value) + list(late_value[1:]))
+    figures = figures_of(post_function(tmp_path, RUN_V0P6 + " wait=8e-6", wave))
+    assert float(figures["f_mhz"]) == pytest.approx(6.06, rel=1e-4)
 
 
 def test_post_supply_picks_the_worst_control_voltage(tmp_path):
@@ -254,7 +278,7 @@ def test_post_supply_picks_the_worst_control_voltage(tmp_path):
                                         ("c", 1.0, 1.62, 10.0e6), ("d", 1.0, 1.98, 9.98e6)]:
         time, value = square(frequency, 0.5, 40e-6, step=2e-10)
         write_wave(tmp_path / f"wave_{tag}.txt", time, value * vdd / 1.8)
-        rows.append(f"tag={tag} vctrl={vctrl} vdd={vdd} r_ohm=200e3 c_f=0.5e-12 enable=1e-6")
+        rows.append(f"tag={tag} vctrl={vctrl} vdd={vdd} r_ohm=200e3 c_f=0.5e-12 enable=1e-6 wait=25e-6")
     (tmp_path / "runs.txt").write_text("\n".join(rows) + "\n")
     result = run_post(tmp_path, "supply")
     assert result.returncode == 0, result.stderr

@@ -17,16 +17,17 @@ so the frequency follows R, C_F and Vref, while switching delay, supply and temp
                                       └── clk_pad ──► clk_out
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, and the whole loop runs as transistors of the kit at every corner.
+Every block is a hand-written SPICE subcircuit in `circuits/`, and the whole loop runs as transistors of the kit at every corner. The fvc and opamp are drawn (`layout/core.py`) and every bench simulates them from their extracted layouts.
 
 | Block | File | Contents |
 |---|---|---|
 | multivibrator | circuits/multivibrator.spice | lvt NMOS cross-coupled pair, 1 pF MIM C_T, NMOS diode clamps, start-up hold |
-| tails | circuits/tails.spice | I_top from nbias less an NMOS V-to-I on vc, two matched NMOS tails |
-| fvc | circuits/fvc.spice | 8-unit C_F array, flip switches, phase generator, 200 kΩ R, 12 pF C_int, reset |
-| opamp | circuits/opamp.spice | lvt PMOS pair folded into NMOS sinks, PMOS second stage, Miller compensation, bias master |
+| tails | circuits/tails.spice | I_top from nbias less an NMOS V-to-I on vc, RC filter on the tails' gate line, two matched NMOS tails |
+| fvc_phases | circuits/fvc_phases.spice | FVC phase generator (non-overlapping plate B phases, lagging plate A phases, soft and finish dump), reset hold with its wake delay |
+| fvc | circuits/fvc.spice | drawn: 8-unit C_F array in a dummy ring, flip switches, 200 kΩ R, 12 pF C_int array, reset switches |
+| opamp | circuits/opamp.spice | drawn: interdigitated lvt PMOS pair folded into NMOS sinks, PMOS second stage, Miller compensation, bias master, wake switch |
 | output_buffer | circuits/output_buffer.spice | lvt-loaded comparator, separate drivers for the FVC clock and the pad |
-| monoloop_analog | circuits/monoloop_analog.spice | the five blocks joined |
+| monoloop_analog | circuits/monoloop_analog.spice | the blocks joined |
 | monoloop | circuits/monoloop.spice | product top; until the control logic lands, en drives run and clk_out is clk_pad buffered |
 
 ## Ports
@@ -71,16 +72,21 @@ The block rows (core range, op-amp gain, GBW and offset, FVC settling, plate vol
 
 `make sim BENCH=accuracy CORNER=slow` runs one bench at one corner. `make decks` writes the loop benches again from benches/make_decks.py.
 
+`make layout` draws the fvc and opamp cells into build/layout/ with layout/core.py, and `make layout-png` also writes the pictures doc/layout_fvc.png and doc/layout_opamp.png. `make test` draws them first, because both configurations read the GDS.
+
+`make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and process ranges (ss at 1.98 V and 0 °C, ff at 1.62 V and 85 °C, ss with resistors and capacitors low, ff with them high, sf and fs), outside CI. Its table is kept in doc/notes/crossings.md.
+
 ## Sign-off
 
-The project needs the `signoff` command, which is the project's sign-off tool. It runs the benches at the typical, slow and fast corners, with a fixed-seed mismatch run where matching matters, and holds each figure to the limits locked in signoff/monoloop.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. It lists every unmet row and every part not built yet.
+The project needs the `signoff` command, which is the project's sign-off tool. It runs the benches at the typical, slow and fast corners, with a fixed-seed mismatch run where matching matters, and holds each figure to the limits locked in signoff/monoloop.limits.toml (configuration signoff/monoloop.toml, kind models). The drawn core has its own configuration, signoff/core.toml (kind analog, limits locked in signoff/core.limits.toml), which asks for zero DRC errors, an LVS match and the op-amp's phase margin on the extracted core. Both carry planted faults from tests/faults/ that must be caught. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. It lists every unmet row and every part not built yet.
 
 Corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 ## Layout of the repository
 
 - circuits/ holds the blocks and the two top levels.
+- layout/core.py draws the fvc and opamp cells.
 - benches/ holds the ngspice decks and the Python that turns their waveforms into figures (measure.py, post.py). The loop decks are written by make_decks.py.
-- signoff/ holds the configuration, the locked limits and the pending list.
-- tests/ holds the pytest tests.
+- signoff/ holds the two configurations, the locked limits and the pending list.
+- tests/ holds the pytest tests, and tests/faults/ the planted faults.
 - doc/ holds the design review (design_review.rst) and design notes (notes/).

@@ -1,0 +1,33 @@
+# CI time of the loop benches
+
+A clean-clone CI run of the first landing took 46 min on 8 cores, about 370 CPU-minutes, against a budget of 150 CPU-minutes. Almost all of it is loop transients: about 124 runs of the whole loop, each of 30 to 45 us of simulated time, at 4 to 10 s of CPU for each simulated microsecond. The cost per microsecond is set by about 250 kit transistors evaluated four to five times at each of 3,000 to 3,500 time points. Scratch runs of the 0.6 V accuracy case at tt (schematic, build/work, not kept) gave the figures below.
+
+## Attempt 1: coarser numerics (rejected)
+
+| Setting | CPU for 18 us | Mean frequency error | Cycle scatter, peak to peak |
+|---|---|---|---|
+| reltol 3e-4, step at most 0.5 ns (kept) | 123 s | 0.347 % | 0.14 % |
+| step at most 2 ns | 95 s | 0.332 % | 1.33 % |
+| step at most 5 ns | 103 s | 0.138 % | 3.95 % |
+| step at most 2 ns, trtol 15 | 58 s | 0.027 % | 1.83 % |
+| step at most 10 ns, trtol 15 | 39 s | -0.395 % | 9.7 % |
+| device bypass (kept) | 100 s | 0.397 % | 0.17 % |
+| abstol 1e-10, vntol 1e-5 | 118 s | 0.360 % | 0.19 % |
+
+The scatter is in the simulated periods themselves (it shows on the timing capacitor's ramp as well as on the clock), so every coarser step fails the window halves check, and the larger ones move the locked frequency by up to 0.7 %. Only device bypass was kept.
+
+## Attempt 2: less simulated time
+
+- The counted window is 22 cycles at the reference frequency Vctrl/(R C_F Vref) from the run's own replicas, in place of 26/(Vctrl 7 MHz) seconds (37 cycles at tt, 51 at fast).
+- Each run counts after a wait that the deck records in runs.txt: 20 us after enable, 15 us for the mismatch bench at tt alone. The reset hold now lasts about 1.6 us, and 10 tau of the slowest corner follow it.
+- The settle bench stops 27 us after enable (was 40 us) and the startup bench 30 us after enable, judged over its last 10 us.
+- A first cut with 18 us and 26 us left the startup bench at slow 0.061 % apart on its window halves (init_vdd, window from 16 us): the loop still drifted by 0.07 % between 16 and 20 us after a start from a rail. Both waits were raised to the figures above.
+- The clock gate on clk_pad's load is replaced by its CLK pin capacitance. clk_pad still drives the root clock buffer itself.
+
+## Attempt 3: vc_init preset near lock (not kept)
+
+Runs after the first of a deck started with vc_init at the lock of an earlier run (the same control voltage at the other supply or temperature, or interpolated between two control voltages) and counted after 5 us. It did not hold: at enable the loop leaves vc_init before it locks. Before the start-transient repair the op-amp pulled vc to its clamp, and after it the hold lets vc settle at the op-amp's own diode point during the 1.6 us wake, so a preset run at slow and 0.2 V still took 11 us to settle within 1 % and failed the halves check by 9.6 to 10 % (tempco, slow, schematic). The decks were returned to the product's start from vc_init on vref.
+
+## Result
+
+See signoff/pending (ci_cpu_time) for the CPU time of the whole run on a clean clone, which .ci/run now prints.

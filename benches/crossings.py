@@ -52,6 +52,19 @@ def configuration():
     return head + "\n\n# CROSSINGS\n" + "\n\n".join(corners) + "\n" + rest
 
 
+def rows_of(log):
+    """(row, verdict, figure) for every row that a signoff sim log prints."""
+    rows = []
+    for line in log.read_text().splitlines():
+        match = ROW.match(line.strip())
+        if match:
+            verdict = "met" if match.group(2).startswith("met") else match.group(2)
+            rows.append((match.group(1), verdict, match.group(3)))
+    if not rows:
+        rows.append(("(bench)", "failed to run", f"see {log.relative_to(ROOT)}"))
+    return rows
+
+
 def simulate(bench, corner):
     # each job needs a run folder of its own
     command = ["signoff", "sim", "build/crossings/crossings.toml", bench, "--corner", corner,
@@ -59,26 +72,23 @@ def simulate(bench, corner):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = OUT / f"{bench}.{corner}.log"
     log.write_text(result.stdout + result.stderr)
-    rows = []
-    for line in result.stdout.splitlines():
-        match = ROW.match(line.strip())
-        if match:
-            verdict = "met" if match.group(2).startswith("met") else match.group(2)
-            rows.append((match.group(1), verdict, match.group(3)))
-    if result.returncode != 0 or not rows:
-        rows.append(("(bench)", "failed to run", f"see {log.relative_to(ROOT)}"))
-    return bench, corner, rows
+    return bench, corner, rows_of(log)
 
 
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--from-logs", action="store_true",
+                        help="tabulate the logs of the last run without simulating")
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "crossings.toml").write_text(configuration())
     jobs = [(bench, corner) for bench in BENCHES for corner in CROSSINGS]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
+    if args.from_logs:
+        results = [(bench, corner, rows_of(OUT / f"{bench}.{corner}.log")) for bench, corner in jobs]
+    else:
+        (OUT / "crossings.toml").write_text(configuration())
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda job: simulate(*job), jobs))
     lines = ["| Bench | Crossing | Row | Verdict | Figure |", "|---|---|---|---|---|"]
     misses = 0
     for bench, corner, rows in results:

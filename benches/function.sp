@@ -4,9 +4,8 @@ monoloop whole circuit from enable at 0.6 V control
 * Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
 * 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
 * left 0.46 % of scatter, which the ringing figure would read as ringing. The
-* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter. Device bypass took a
-* fifth off the time and moved the frequency at 0.6 V by 0.05 %.
-.option reltol=3e-4 bypass=1
+* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter.
+.option reltol=3e-4
 
 .include benches/sources.inc
 .include benches/replica.inc
@@ -61,8 +60,7 @@ while k < 1
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
-  let f_ref = vc / ($r_text * c_f)
-  let tstop = enable + wait + 22 / f_ref
+  let tstop = enable + wait + 26 / (vc * 7e6)
   set tstop_text = $&tstop
   tran 0.5n $tstop_text
   let position = k + 1

@@ -8,14 +8,15 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 # WINDOWS
-# Every run starts from enable with vc_init on vref, as in the product, and counts 22
-# cycles after WAIT: the reset hold lasts about 1.6 us, and settling to the 0.05 % of the
-# window halves check takes 10 tau of the slowest corner after it. The mismatch bench runs
-# at the typical corner alone, whose tau is 1.3 us. The window halves check in
-# benches/measure.py fails any run that is not locked by then.
+# Every run starts from enable with vc_init on vref, as in the product, and counts after
+# WAIT: the reset hold lasts about 1.6 us, and settling to the 0.05 % of the window halves
+# check takes 10 tau of the slowest corner after it. The mismatch bench runs at the typical
+# corner alone, whose tau is 1.3 us. The window is 26 cycles of 7 MHz/V, 28 cycles at slow
+# and 51 at fast. 22 cycles at every corner failed the halves check at slow, where single
+# cycles scatter by 0.1 % and the halves hold only 10 cycles each.
 WAIT = 20e-6
 WAIT_TYPICAL = 15e-6
-CYCLES = 22              # 20 whole cycles counted, two spare for a low frequency
+WINDOW = "26 / (vc * 7e6)"
 SETTLE_STOP = 27e-6      # settling within 1 % takes 12 us at slow, then a 10 us window
 STARTUP_STOP = 30e-6
 STARTUP_WINDOW = 10e-6   # the settling measure's final window
@@ -81,9 +82,8 @@ HEADER = """\
 * Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
 * 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
 * left 0.46 % of scatter, which the ringing figure would read as ringing. The
-* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter. Device bypass took a
-* fifth off the time and moved the frequency at 0.6 V by 0.05 %.
-.option reltol=3e-4 bypass=1
+* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter.
+.option reltol=3e-4
 
 .include benches/sources.inc
 .include benches/replica.inc
@@ -151,7 +151,6 @@ while k < {count}
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
-  let f_ref = vc / ($r_text * c_f)
   let tstop = {stop}
   set tstop_text = $&tstop
   tran 0.5n $tstop_text
@@ -212,7 +211,7 @@ def deck(name, spec):
         tables="\n".join(tables),
         count=len(runs),
         init=INIT.rstrip("\n") if moves_init else "",
-        stop=f"enable + {stop:g}" if stop else f"enable + wait + {CYCLES} / f_ref",
+        stop=f"enable + {stop:g}" if stop else f"enable + wait + {WINDOW}",
         measure=CURRENT if spec.get("current") else "",
     )
     return text

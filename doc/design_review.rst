@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases by hand at the worst
 corner and reported faults that they could show. The plan was fixed and no
 requirement was eased. A second review of the plan added cases 15 to 18, and
 case 19 was found while the loop benches were written. Cases 20 to 24 come from
-the review of the first landing and from drawing the core.
+the review of the first landing and from drawing the core, and cases 25 to 27
+from running the block benches at the crossings of the ranges.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +193,26 @@ the review of the first landing and from drawing the core.
        2-core machine.
      - breaks the CI budget
      - Three attempts recorded: coarser numerics (rejected), shorter windows
-       with device bypass and a lighter pad load (kept), vc_init presets
+       waits with a lighter pad load (kept, bypass and 22-cycle windows dropped), vc_init presets
        (not kept). Still over the budget.
      - CPU time that .ci/run prints; signoff/pending (ci_cpu_time)
+   * - 25
+     - At ss with low resistors and capacitors (1.62 V, 0 C) the locked
+       frequency at 1.0 V control is 14.0 MHz, above the core's 12.35 MHz
+       clamp, so the top 12 % of the control range does not lock.
+     - blocks the top of the range at that crossing
+     - Not mended yet: about 1.2 times more I_top at slow without more |Kv|
+       at fast.
+     - make crossings (core_range); signoff/pending
+   * - 26
+     - The dump step left on sum is 0.68 to 0.71 mV against 0.25 mV at ff on
+       1.62 V and at ss with low passives, both near 13 to 14 MHz.
+     - about 0.14 % of accuracy at 1.0 V
+     - Not mended yet, cause not analysed.
+     - make crossings (fvc_block); signoff/pending
+   * - 27
+     - The op-amp's GBW is 37 MHz at ff with high passives, against 40 MHz,
+       because the Miller capacitor is 15 % high.
+     - about 0.02 % of accuracy at 1.0 V
+     - Not mended yet.
+     - make crossings (opamp_block); signoff/pending

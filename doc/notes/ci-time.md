@@ -11,14 +11,14 @@ A clean-clone CI run of the first landing took 46 min on 8 cores, about 370 CPU-
 | step at most 5 ns | 103 s | 0.138 % | 3.95 % |
 | step at most 2 ns, trtol 15 | 58 s | 0.027 % | 1.83 % |
 | step at most 10 ns, trtol 15 | 39 s | -0.395 % | 9.7 % |
-| device bypass (kept) | 100 s | 0.397 % | 0.17 % |
+| device bypass | 100 s | 0.397 % | 0.17 % |
 | abstol 1e-10, vntol 1e-5 | 118 s | 0.360 % | 0.19 % |
 
-The scatter is in the simulated periods themselves (it shows on the timing capacitor's ramp as well as on the clock), so every coarser step fails the window halves check, and the larger ones move the locked frequency by up to 0.7 %. Only device bypass was kept.
+The scatter is in the simulated periods themselves (it shows on the timing capacitor's ramp as well as on the clock), so every coarser step fails the window halves check, and the larger ones move the locked frequency by up to 0.7 %. Device bypass was tried in the first whole run and then dropped with the 22-cycle windows (below), to keep the scatter of the landed decks.
 
 ## Attempt 2: less simulated time
 
-- The counted window is 22 cycles at the reference frequency Vctrl/(R C_F Vref) from the run's own replicas, in place of 26/(Vctrl 7 MHz) seconds (37 cycles at tt, 51 at fast).
+- A window of 22 cycles at the reference frequency Vctrl/(R C_F Vref), in place of 26/(Vctrl 7 MHz) seconds (28 cycles at slow, 37 at tt, 51 at fast), failed the window halves check in the first whole run (function at slow, halves 0.089 % apart). Single cycles scatter by about 0.1 % at slow, with neighbours correlated, so halves of 10 cycles disagree by more than 0.05 % too often. The windows went back to 26/(Vctrl 7 MHz) seconds, and device bypass was dropped with them.
 - Each run counts after a wait that the deck records in runs.txt: 20 us after enable, 15 us for the mismatch bench at tt alone. The reset hold now lasts about 1.6 us, and 10 tau of the slowest corner follow it.
 - The settle bench stops 27 us after enable (was 40 us) and the startup bench 30 us after enable, judged over its last 10 us.
 - A first cut with 18 us and 26 us left the startup bench at slow 0.061 % apart on its window halves (init_vdd, window from 16 us): the loop still drifted by 0.07 % between 16 and 20 us after a start from a rail. Both waits were raised to the figures above.

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand at the worst
 corner and reported faults that they could show. The plan was fixed and no
 requirement was eased. A second review of the plan added cases 15 to 18, and
-case 19 was found while the loop benches were written. Cases 20 to 24 come from
+case 19 was found while the loop benches were written. Cases 20 to 24 and 28 come from
 the review of the first landing and from drawing the core, and cases 25 to 27
 from running the block benches at the crossings of the ranges.
 
@@ -192,9 +192,9 @@ from running the block benches at the crossings of the ranges.
      - CI took about 370 CPU-minutes against 150, which would not land on a
        2-core machine.
      - breaks the CI budget
-     - Three attempts recorded: coarser numerics (rejected), shorter windows
-       waits with a lighter pad load (kept, bypass and 22-cycle windows dropped), vc_init presets
-       (not kept). Still over the budget.
+     - Three attempts recorded: coarser numerics (rejected), shorter waits
+       and a lighter pad load (kept; device bypass and 22-cycle windows
+       dropped), vc_init presets (not kept). Still over the budget.
      - CPU time that .ci/run prints; signoff/pending (ci_cpu_time)
    * - 25
      - At ss with low resistors and capacitors (1.62 V, 0 C) the locked
@@ -216,3 +216,10 @@ from running the block benches at the crossings of the ranges.
      - about 0.02 % of accuracy at 1.0 V
      - Not mended yet.
      - make crossings (opamp_block); signoff/pending
+   * - 28
+     - On the extracted core the dump step left on sum at the fast corner's
+       13.1 MHz is 0.77 mV against 0.25 mV, where the schematic met it.
+     - about 0.15 % of accuracy at 1.0 V
+     - Not mended yet, cause not analysed (the extracted op-amp has 45.5
+       against 47.7 MHz of GBW at tt, and C_int gains about 4 %).
+     - fvc_block at every corner; signoff/pending

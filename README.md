@@ -43,26 +43,28 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and the whole loo
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), from the whole `signoff run signoff/monoloop.toml` that `.ci/run` made on a clean clone on 2026-12-24, with the circuits of this commit (46 min on 8 cores). The model and the control logic are not built yet, so their rows have no figure.
+All figures are from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone on 2026-12-24 (60 min on 8 cores, 459 CPU-minutes). fvc and opamp are simulated from their extracted layouts in every bench (extracted core); the other blocks are schematic. The model and the control logic are not built yet, so their rows have no figure.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function (error from enable at 0.6 V, product top) | at most 1.5 % | 0.43 % (0.36 % at tt) | fast | schematic |
-| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.45 % | fast, 0.2 V | schematic |
-| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.026 % | fast | schematic |
-| mismatch (sigma at 6 MHz, 30 seeds) | at most 0.06 MHz | 0.021 MHz | tt | schematic |
-| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.049 % | fast | schematic |
-| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.123 % | tt, 27 C | schematic |
-| settle (within 1 % from enable, on clk_pad) | at most 20 us | 11.0 us | slow | schematic |
-| ringing (last 10 us, peak to peak) | at most 1.0 % | 0.22 % | tt | schematic |
-| startup (vc_init at vss and at vdd) | locked | locked | every corner | schematic |
-| opamp_pm (into the fvc, tails and core) | at least 50 deg | 65.3 deg | fast | schematic |
-| current at 10 MHz | at most 300 uA | 202 uA | tt | schematic |
-| jitter at 10 MHz (stretch, estimate from .noise) | at most 0.1 % | 0.26 %, missed | fast | schematic |
+| function (error from enable at 0.6 V, product top) | at most 1.5 % | 0.033 % (0.001 % at tt) | slow | extracted core |
+| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.148 % | fast | extracted core |
+| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.056 % | fast | extracted core |
+| mismatch (sigma at 6 MHz, 30 seeds) | at most 0.06 MHz | 0.020 MHz | tt | extracted core |
+| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.077 % | fast | extracted core |
+| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.128 % | fast, 85 C | extracted core |
+| settle (within 1 % from enable, on clk_pad) | at most 20 us | 10.4 us | slow | extracted core |
+| ringing (last 10 us, peak to peak) | at most 1.0 % | 0.23 % | tt | extracted core |
+| startup (vc_init at vss and at vdd) | locked | locked | every corner | extracted core |
+| opamp_pm (into the fvc, tails and core) | at least 50 deg | 56.7 deg | fast | extracted core |
+| core_pm (core configuration) | at least 50 deg | 56.7 deg | fast | extracted core |
+| current at 10 MHz | at most 300 uA | 203 uA | tt | extracted core |
+| start_sum_low (lowest sum after enable, own row) | at least -0.3 V | -0.116 V | slow | extracted core |
+| jitter at 10 MHz (stretch, estimate from .noise) | at most 0.1 % | 0.175 %, missed | fast | schematic |
 | model | at most 0.5 % | not built | | |
 | control logic bench, reset, route and slack | 0 and 0 ns | not built | | |
 
-The block rows (core range, op-amp gain, GBW and offset, FVC settling, plate voltages, phase gaps and windows, buffer edges) are met at every corner in the same run. The op-amp's offset sigma is 1.42 mV against the 1.5 mV budget. The settle figure is taken on clk_pad inside the loop: clk_out is gated by the control logic, which is not built yet, and the time to its first edge is open in signoff/pending (ctrl_clk_out_settling).
+The core configuration passes DRC (KLayout and Magic), LVS and core_pm, and catches its planted fault. In the models configuration every block row is met at every corner except fvc_sum_settled at fast (0.77 mV against 0.25 mV on the extracted core), which is listed in signoff/pending; that run therefore ended SIGNOFF FAIL before the row was listed. The op-amp's offset sigma is 1.28 mV against the 1.5 mV budget. The settle figure is taken on clk_pad inside the loop, and the time to clk_out's first edge is open in signoff/pending (ctrl_clk_out_settling). The jitter bench has no drawn block in it. The range crossings are in doc/notes/crossings.md.
 
 ## Commands
 

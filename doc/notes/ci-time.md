@@ -30,4 +30,4 @@ Runs after the first of a deck started with vc_init at the lock of an earlier ru
 
 ## Result
 
-See signoff/pending (ci_cpu_time) for the CPU time of the whole run on a clean clone, which .ci/run now prints.
+The clean-clone run of 2026-12-24 (.ci/run, 8 cores) took 60 min and 459 CPU-minutes. That run also simulates the drawn core from its extraction in every loop run, adds the start bench and plants two faults, so it is not directly comparable with the 370 CPU-minutes of the first landing, which was itself estimated from its wall time. The budget of 150 CPU-minutes is not met, and the row stays in signoff/pending (ci_cpu_time). A run on 2 cores would take about 230 min, past CI's 120-minute limit.

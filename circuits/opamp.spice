@@ -100,8 +100,9 @@ Xoff_n1 n1 run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * by about 0.4 V at release, taking sum with it.
 Xwake_sw n1 wake out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide enough to keep n1 within about 10 mV of out
 
-* SECOND STAGE, 50 uA
+* SECOND STAGE, 65 uA
 * Short driver for gm with little gate charge, because the non-dominant pole sets the phase margin.
+* 50 uA left the dump step ringing past the end of the window at fast on the extracted core.
 Xdrv1 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xdrv2 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xdrv3 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -116,10 +117,14 @@ Xload7 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd
 Xload8 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload9 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload10 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload11 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload12 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload13 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MILLER COMPENSATION
 * Cc is about 1 pF. Rz puts the zero in the left half plane near the crossover, which buys the margin at fast.
+* A longer Rz lifts the gain floor above the zero and pushes the crossover past 75 MHz at slow.
 Xcc n1 cc_r sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xrz cc_r out vss sky130_fd_pr__res_high_po w=0.35 l=5
+Xrz cc_r out vss sky130_fd_pr__res_high_po w=0.35 l=4.5
 
 .ends opamp

@@ -377,7 +377,9 @@ def opamp(layout):
     # five fingers a side cannot balance two rows, so the centroids sit a fifth of a row apart.
     sinks = ["fold_a", "nsink", "vss", "nsink", "fold_b", "nsink", "vss", "nsink", "fold_a", "nsink", "vss"]
     swapped = [{"fold_a": "fold_b", "fold_b": "fold_a"}.get(net, net) for net in sinks] + ["nsink", "nsink"]
-    loads = ["out"] + ["nbias", "vss", "nbias", "out"] * 5
+    # Thirteen load fingers in two islands with a tap between, to keep every diffusion near a tap
+    loads = ["out"] + ["nbias", "vss", "nbias", "out"] * 3 + ["nbias", "vss"]
+    loads_more = ["vss"] + ["nbias", "out", "nbias", "vss"] * 3
     tails = ["vdd"] + ["pbias", "tail", "pbias", "vdd"] * 4
     drivers = ["out"] + ["n1", "vdd", "n1", "out"] * 2
 
@@ -404,7 +406,7 @@ def opamp(layout):
                (1, 0.15, ["md", "run", "vdd", "run", "n1"]), (1, 0.15, ["run_b", "run", "vdd"]), ("tap", 10, "vdd")],
          ["pbias", "run_b", "pcas", "md", "ma", "mb", "pcas_r", "vdd", "n1", "out"], ["n1", "pcas", "md", "run"]),
         # SECOND-STAGE LOAD, BIAS MASTER, ENABLE AND WAKE SWITCHES
-        ("n", [("tap", 2, "vss"), (2, 1, loads), (2, 1, ["pbias", "nbias", "vss", "nbias", "pcas"]), (2, 1, ["ibias", "ibias", "vss"]),
+        ("n", [("tap", 2, "vss"), (2, 1, loads), ("tap", 2, "vss"), (2, 1, loads_more), (2, 1, ["pbias", "nbias", "vss", "nbias", "pcas"]), (2, 1, ["ibias", "ibias", "vss"]),
                (1, 0.15, ["ibias", "run_b", "vss", "run_b", "nbias"]), (1, 0.15, ["nsink", "run_b", "vss", "run_b", "ncas"]),
                (1, 0.15, ["ibias", "run", "nbias"]), (0.5, 0.15, ["run_b", "run", "vss"]), (2, 0.15, ["n1", "wake", "out"]),
                ("tap", 2, "vss")],
@@ -413,7 +415,7 @@ def opamp(layout):
     # m3 columns right of the rows; quiet nets sit between the sensitive ones
     order = ["tail", "fold_a", "vss", "fold_b", "nsink", "md", "pbias", "n1", "vdd", "out", "ncas", "pcas", "run",
              "run_b", "nbias", "ncas_r", "pcas_r"]
-    channel = 31.0
+    channel = 35.0
     columns = {net: channel + k for k, net in enumerate(order)}
     found, top = stack(sheet, 0, 0, rows, columns)
 
@@ -438,11 +440,11 @@ def opamp(layout):
     sheet.wire("m4", size - 1.0, yc + size / 2, columns["n1"], yc + size / 2, 1.0)
     sheet.via(columns["n1"], yc + size / 2, "m3", "m4")
     ends["n1"] = [yc + size / 2]
-    xz = size + 3.0
-    resistor(sheet, xz, yc + 4.0, 0.35, 5)
-    resistor_marks(sheet, xz, yc + 4.0 - 2.08, xz + 0.35, yc + 9.0 + 2.08)
-    sheet.via(xz + 0.175, yc + 10.0, "m1", "m3")
-    sheet.wire("m3", size, yc + 10.0, xz + 0.175, yc + 10.0, 0.5)
+    xz, rz = size + 3.0, 4.5
+    resistor(sheet, xz, yc + 4.0, 0.35, rz)
+    resistor_marks(sheet, xz, yc + 4.0 - 2.08, xz + 0.35, yc + 4.0 + rz + 2.08)
+    sheet.via(xz + 0.175, yc + 5.0 + rz, "m1", "m3")
+    sheet.wire("m3", size, yc + 5.0 + rz, xz + 0.175, yc + 5.0 + rz, 0.5)
     bridge(sheet, xz + 0.175, columns["out"], yc + 3.0)
     ends["out"] = [yc + 3.0]
 

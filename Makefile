@@ -6,7 +6,7 @@ BENCH ?= function
 CORNER ?= tt
 VCTRL ?= 0.6
 
-.PHONY: all demo test pytest signoff sim decks crossings layout layout-png clean
+.PHONY: all demo test pytest signoff sim decks crossings layout layout-png flow model-params model-sweep datasheet clean
 
 all: decks layout
 
@@ -20,6 +20,28 @@ layout:
 
 layout-png:
 	$(PYTHON_EXE) layout/core.py --out build/layout --png doc
+
+# Control logic through the stock OpenROAD flow; rewrites circuits/monoloop_ctrl.spice,
+# which the ctrl_flow bench then checks against each run of the flow.
+flow:
+	$(PYTHON) flow/run.py --write
+
+# Loop model parameter files at each corner, then its sweeps (outside CI)
+MODEL_RUNS ?= build/model
+
+model-params:
+	@for corner in tt slow fast; do \
+		signoff sim signoff/monoloop.toml model --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; \
+	done
+
+model-sweep:
+	$(PYTHON) model/sweep.py $(MODEL_RUNS)
+
+# Datasheet and its plots from the reports of a whole signoff run of both configurations
+RUN ?=
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet RUN="clean-clone CI run of DATE on commit HASH"'; exit 2; }
+	$(PYTHON) doc/make_datasheet.py --run "$(RUN)"
 
 demo:
 	$(PYTHON) benches/demo.py $(VCTRL)

@@ -5,7 +5,10 @@ monoloop whole circuit from enable at 0.6 V control
 * 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
 * left 0.46 % of scatter, which the ringing figure would read as ringing. The
 * time step stays at 0.5 ns: 2 ns left 1.3 % of scatter.
-.option reltol=3e-4
+* The product top carries the logic's kit cells and keeps reltol at 1e-4. At 3e-4
+* the count's flip-flops took wrong states at the steep clk_pad edge at fast
+* (doc/notes/function-fast-count.md).
+.option reltol=1e-4
 
 .include benches/sources.inc
 .include benches/replica.inc
@@ -18,7 +21,8 @@ Btemp tsense 0 V=temper
 .include circuits/monoloop.spice
 
 * customer load on clk_out: a kit clock buffer and 50 fF
-Xdut vdd 0 run vctrl vref ibias clock monoloop
+Xdut vdd 0 run vctrl vref ibias clock ready monoloop
+Cready ready 0 50f
 Xload clock 0 0 vddb vddb customer sky130_fd_sc_hd__clkbuf_4
 Cload clock 0 50f
 

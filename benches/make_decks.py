@@ -109,11 +109,19 @@ Xdut vdd 0 run vctrl vref ibias vc_init clock monoloop_analog
 Xload vddb 0 clock pad_load
 """
 
+PRODUCT_TOLERANCE = """\
+* The product top carries the logic's kit cells and keeps reltol at 1e-4. At 3e-4
+* the count's flip-flops took wrong states at the steep clk_pad edge at fast
+* (doc/notes/function-fast-count.md).
+.option reltol=1e-4
+"""
+
 TOP_PRODUCT = """\
 .include circuits/monoloop.spice
 
 * customer load on clk_out: a kit clock buffer and 50 fF
-Xdut vdd 0 run vctrl vref ibias clock monoloop
+Xdut vdd 0 run vctrl vref ibias clock ready monoloop
+Cready ready 0 50f
 Xload clock 0 0 vddb vddb customer sky130_fd_sc_hd__clkbuf_4
 Cload clock 0 50f
 """
@@ -203,6 +211,10 @@ def deck(name, spec):
         tables.append(vector("inits", [shares[run[4]] for run in runs]))
     product = spec.get("top") == "monoloop"
     text = HEADER.format(title=spec["title"]) + "\n"
+    if product:
+        if ".option reltol=3e-4\n" not in text:
+            raise SystemExit("make_decks.py: the loop header has no reltol line for the product top to replace")
+        text = text.replace(".option reltol=3e-4\n", PRODUCT_TOLERANCE)
     text += TOP_PRODUCT if product else TOP_INIT if moves_init else TOP_ANALOG
     stop = spec.get("stop")
     text += "\n" + CONTROL.format(

@@ -52,6 +52,15 @@ def rising_edges(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def first_edge_after(edges, start):
+    """The first rising edge after start."""
+    later = np.asarray(edges, dtype=float)
+    later = later[later > start]
+    if later.size == 0:
+        raise MeasureError(f"no rising edge after {start:.3e} s")
+    return float(later.min())
+
+
 # FREQUENCY
 
 def window_frequency(edges, start, min_cycles=20, halves_pct=0.05):
@@ -201,3 +210,180 @@ def read_runs(path):
     if not runs:
         raise MeasureError(f"{path}: no runs")
     return runs
+
+
+# SEQUENCES
+
+def read_waves(path):
+    """Every column of a wrdata file with one time column, by its header name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing waveform {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        if len(names) < 2 or names[0] != "time":
+            raise MeasureError(f"{path}: no 'time' header")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: expected {len(names)} columns and three rows at least")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def falling_edges(time, value, threshold):
+    """Times where value crosses threshold downwards, linearly interpolated."""
+    return rising_edges(time, -np.asarray(value, dtype=float), -threshold)
+
+
+def high_pulses(rises, falls):
+    """(rise, fall) of every high pulse that ends, in time order."""
+    falls = np.asarray(falls, dtype=float)
+    pulses = []
+    for rise in np.asarray(rises, dtype=float):
+        later = falls[falls > rise]
+        if later.size:
+            pulses.append((float(rise), float(later.min())))
+    return pulses
+
+
+def source_pulse(pulse, pad_rises, pad_falls, window):
+    """The clk_pad high pulse that a clk_out pulse passes, found by its rise.
+
+    The clk_pad rise must come no more than window before the clk_out rise,
+    else the clk_out pulse has no source and the pair is refused.
+    """
+    pad_rises = np.asarray(pad_rises, dtype=float)
+    pad_falls = np.asarray(pad_falls, dtype=float)
+    earlier = pad_rises[pad_rises <= pulse[0]]
+    if earlier.size == 0 or pulse[0] - earlier.max() > window:
+        raise MeasureError(f"clk_out rose at {pulse[0]:.4e} s with no clk_pad rise before it")
+    rise = float(earlier.max())
+    later = pad_falls[pad_falls > rise]
+    if later.size == 0:
+        raise MeasureError(f"clk_pad rose at {rise:.4e} s and never fell")
+    return rise, float(later.min())
+
+
+def gated_pulses(waves, vdd, start):
+    """clk_out high pulses that end after start, against the clk_pad pulses they pass.
+
+    Returns the period of clk_pad, the high time of each clk_out pulse in % of
+    its clk_pad pulse, and the low time between each two in % of the clk_pad low
+    time before the second.
+    """
+    time = waves["time"]
+    half = vdd / 2
+    pad_rises = rising_edges(time, waves["v(xdut.clk_pad)"], half)
+    pad_falls = falling_edges(time, waves["v(xdut.clk_pad)"], half)
+    if len(pad_rises) < 3:
+        raise MeasureError("clk_pad has fewer than three rising edges")
+    period = float(np.median(np.diff(pad_rises)))
+    pulses = high_pulses(rising_edges(time, waves["v(clock)"], half),
+                         falling_edges(time, waves["v(clock)"], half))
+    pulses = [pulse for pulse in pulses if pulse[1] > start]
+    sources = [source_pulse(pulse, pad_rises, pad_falls, period / 2) for pulse in pulses]
+    high_pct = [(fall - rise) / (pad_fall - pad_rise) * 100
+                for (rise, fall), (pad_rise, pad_fall) in zip(pulses, sources)]
+    low_pct = []
+    for (_, fall), (rise, _), (pad_rise, _) in zip(pulses, pulses[1:], sources[1:]):
+        pad_low = pad_rise - pad_falls[pad_falls < pad_rise].max()
+        low_pct.append((rise - fall) / pad_low * 100)
+    return period, high_pct, low_pct
+
+
+def runt_count(time, value, vdd):
+    """Rising swings that pass 10 % of vdd but not 90 %."""
+    return len(rising_edges(time, value, 0.1 * vdd)) - len(rising_edges(time, value, 0.9 * vdd))
+
+
+def disable_run(waves, vdd):
+    """What clk_out and run did after the one fall of en in a run."""
+    time = waves["time"]
+    half = vdd / 2
+    en_falls = falling_edges(time, waves["v(en)"], half)
+    if len(en_falls) != 1:
+        raise MeasureError(f"en fell {len(en_falls)} times, expected once")
+    en_fall = float(en_falls[0])
+
+    out_rises = rising_edges(time, waves["v(clock)"], half)
+    if not np.any(out_rises < en_fall):
+        raise MeasureError("clk_out had not opened when en fell")
+    _, high_pct, low_pct = gated_pulses(waves, vdd, en_fall)
+    if not high_pct:
+        raise MeasureError("no clk_out pulse at or after the fall of en")
+
+    # phase within the clk_pad cycle that holds the fall, which is still speeding up
+    pad_rises = rising_edges(time, waves["v(xdut.clk_pad)"], half)
+    before, after = pad_rises[pad_rises <= en_fall], pad_rises[pad_rises > en_fall]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError("en fell outside the clk_pad cycles")
+    phase = (en_fall - before.max()) / (after.min() - before.max())
+
+    run_falls = falling_edges(time, waves["v(xdut.run)"], half)
+    run_falls = run_falls[run_falls > en_fall]
+    out_falls = falling_edges(time, waves["v(clock)"], half)
+    last_out_fall = float(out_falls.max()) if out_falls.size else -1.0
+    run_fell = (len(run_falls) == 1 and waves["v(xdut.run)"][-1] < 0.1 * vdd
+                and run_falls[0] > last_out_fall)
+    ended_low = (waves["v(clock)"][-1] < 0.1 * vdd and out_rises.max() < last_out_fall
+                 and runt_count(time, waves["v(clock)"], vdd) == 0)
+    return {"en_fall": en_fall,
+            "phase": float(phase),
+            "pulses": int(np.count_nonzero(out_rises > en_fall)),
+            "high_pct": high_pct,
+            "low_pct": low_pct,
+            "run_fall": float(run_falls[0]) if len(run_falls) else None,
+            "stopped": bool(run_fell and ended_low)}
+
+
+def largest_phase_gap(phases):
+    """Largest step between sampled phases around the cycle, in cycles."""
+    phases = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
+    if phases.size == 0:
+        raise MeasureError("no phases")
+    steps = np.diff(np.concatenate([phases, phases[:1] + 1]))
+    return float(steps.max())
+
+
+def powerup_run(waves, vdd, ramp_end):
+    """Start-up sequence from a supply ramp with en tied high."""
+    time = waves["time"]
+    half = vdd / 2
+    por_rises = rising_edges(time, waves["v(xdut.por_n)"], half)
+    if por_rises.size == 0:
+        raise MeasureError("por_n never rose")
+    por_rise = float(por_rises[0])
+    run_rises = rising_edges(time, waves["v(xdut.run)"], half)
+    if run_rises.size == 0:
+        raise MeasureError("run never rose")
+    run_rise = float(run_rises[0])
+    out_rises = rising_edges(time, waves["v(clock)"], half)
+    if out_rises.size == 0:
+        raise MeasureError("clk_out never opened")
+    first_out = float(out_rises[0])
+
+    pad_rises = rising_edges(time, waves["v(xdut.clk_pad)"], half)
+    passed = pad_rises[(pad_rises > run_rise) & (pad_rises <= first_out)]
+    period, high_pct, _ = gated_pulses(waves, vdd, first_out)
+    if len(high_pct) < 3:
+        raise MeasureError(f"{len(high_pct)} whole clk_out pulses, need 3")
+
+    # Below about 0.7 V of supply no cell holds a level, so run is also read
+    # alone where the supply has passed half its final value.
+    before_por = time < por_rise
+    powered = before_por & (waves["v(vdd)"] >= half)
+    if not np.any(powered):
+        raise MeasureError("por_n rose before the supply reached half its final value")
+    before_run = time < run_rise
+    return {"run_early_pct": float(waves["v(xdut.run)"][before_por].max() / vdd * 100),
+            "run_powered_pct": float(waves["v(xdut.run)"][powered].max() / vdd * 100),
+            "run_delay_ns": (run_rise - por_rise) * 1e9,
+            "first_edge_us": (first_out - ramp_end) * 1e6,
+            "open_edges": int(passed.size),
+            "ready_pct": float(waves["v(ready)"].max() / vdd * 100),
+            "clk_out_early_pct": float(waves["v(clock)"][before_run].max() / vdd * 100),
+            "min_pulse_pct": float(min(high_pct))}

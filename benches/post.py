@@ -50,10 +50,14 @@ def accuracy(folder, runs):
 
 
 def function(folder, runs):
+    """Locked frequency on clk_out, and the time from enable to its first edge."""
     need(runs, 1, "function")
-    frequency = locked_frequency(folder, runs[0])
+    run = runs[0]
+    frequency = locked_frequency(folder, run)
+    first = measure.first_edge_after(edges_of(folder, run), run["enable"])
     return {"f_mhz": frequency / 1e6,
-            "error_pct": abs(measure.error_pct(frequency, reference(runs[0])))}
+            "error_pct": abs(measure.error_pct(frequency, reference(run))),
+            "first_edge_us": (first - run["enable"]) * 1e6}
 
 
 def linearity(folder, runs):
@@ -147,6 +151,38 @@ def startup(folder, runs):
     return {"locked": locked}
 
 
+def disable(folder, runs):
+    """Shortest clk_out pulse and pulse count after en falls at eight phases of clk_pad."""
+    need(runs, 8, "disable")
+    results = []
+    for run in runs:
+        waves = measure.read_waves(Path(folder) / f"wave_{run['tag']}.txt")
+        result = measure.disable_run(waves, run["vdd"])
+        results.append(result)
+        print(f"# {run['tag']}: phase {result['phase']:.3f}, {result['pulses']} pulses, "
+              f"high {min(result['high_pct']):.1f} %, stopped {int(result['stopped'])}")
+    high = [value for result in results for value in result["high_pct"]]
+    low = [value for result in results for value in result["low_pct"]]
+    if not low:
+        raise MeasureError("no clk_out low gap after any fall of en")
+    counts = [result["pulses"] for result in results]
+    return {"min_pulse_pct": min(high),
+            "min_gap_pct": min(low),
+            "pulses_min": min(counts),
+            "pulses_max": max(counts),
+            "stopped": int(all(result["stopped"] for result in results)),
+            "phase_gap_pct": measure.largest_phase_gap(
+                [result["phase"] for result in results]) * 100}
+
+
+def powerup(folder, runs):
+    """Reset, release and clock opening from a supply ramp with en high."""
+    need(runs, 1, "powerup")
+    run = runs[0]
+    waves = measure.read_waves(Path(folder) / f"wave_{run['tag']}.txt")
+    return measure.powerup_run(waves, run["vdd"], run["ramp_end"])
+
+
 FIGURES = {
     "accuracy": accuracy,
     "function": function,
@@ -156,6 +192,8 @@ FIGURES = {
     "supply": supply,
     "settle": settle,
     "startup": startup,
+    "disable": disable,
+    "powerup": powerup,
 }
 
 

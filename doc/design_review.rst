@@ -7,7 +7,8 @@ corner and reported faults that they could show. The plan was fixed and no
 requirement was eased. A second review of the plan added cases 15 to 18, and
 case 19 was found while the loop benches were written. Cases 20 to 24 and 28 come from
 the review of the first landing and from drawing the core, and cases 25 to 27
-from running the block benches at the crossings of the ranges.
+from running the block benches at the crossings of the ranges. Cases 29 to 34
+cover the control logic and the power-on reset.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +209,10 @@ from running the block benches at the crossings of the ranges.
      - The dump step left on sum is 0.68 to 0.71 mV against 0.25 mV at ff on
        1.62 V and at ss with low passives, both near 13 to 14 MHz.
      - about 0.14 % of accuracy at 1.0 V
-     - Not mended yet, cause not analysed.
-     - make crossings (fvc_block); signoff/pending
+     - Mended with case 28: 0.023 mV at ff on 1.62 V and 0.12 mV at ss with
+       low passives, on the extracted core.
+     - signoff sim on the crossing configuration of make crossings
+       (fvc_block at ff_1v62_85c and ss_rc_low)
    * - 27
      - The op-amp's GBW is 37 MHz at ff with high passives, against 40 MHz,
        because the Miller capacitor is 15 % high.
@@ -220,6 +223,53 @@ from running the block benches at the crossings of the ranges.
      - On the extracted core the dump step left on sum at the fast corner's
        13.1 MHz is 0.77 mV against 0.25 mV, where the schematic met it.
      - about 0.15 % of accuracy at 1.0 V
-     - Not mended yet, cause not analysed (the extracted op-amp has 45.5
-       against 47.7 MHz of GBW at tt, and C_int gains about 4 %).
-     - fvc_block at every corner; signoff/pending
+     - The extracted op-amp's fold and n1 capacitance left the dump ringing
+       at about 40 MHz. The second stage now runs at 65 uA with Rz of 4.5 um,
+       which gives 0.16 mV at fast and a phase margin of at least 59.7 deg.
+     - fvc_block at every corner; core_pm in the core configuration
+   * - 29
+     - With clk_out gated until the 384-cycle ready count, the pin showed no
+       clock for 23 to 259 us after enable, past the 20 us settling limit.
+     - blocks the settling row at the pin
+     - clk_out opens through the clock gate on edge 9 after run rises, and
+       ready stays a separate flag.
+     - first_clk_out row (function bench, every corner); ctrl_bench
+   * - 30
+     - With en tied high while vdd rises, nothing cleared monoloop_ctrl, so
+       run, ready and the gate could start in any state.
+     - blocks power-up with en tied high
+     - A power-on reset cell (por) holds por_n low until 2 to 10 us after the
+       supply ramp ends. por_n clears every flip-flop and holds run low.
+     - por_release and por_delay rows (every corner); powerup bench (tt);
+       ctrl_reset; ctrl_bench power-up case
+   * - 31
+     - en falling inside the clock gate's setup window could cut the last
+       clk_out pulse.
+     - cuts a clock pulse at the pin
+     - The gate's enable comes from a flip-flop behind the two-stage
+       synchroniser, and run falls only once the gate has latched its enable
+       low, so the last pulse is whole.
+     - ctrl_bench (en dropped at eight phases); disable bench (tt); fault
+       ctrl_gate_before_sync
+   * - 32
+     - At the 20.3 MHz clamp 384 cycles last 18.9 us, under the 20 us limit,
+       so ready could rise before the loop had settled.
+     - ready early at fast
+     - ready rises on edge 512, at least 25.2 us after run at the clamp,
+       against a settling time of at most 10.4 us.
+     - ctrl_bench (edge count); settle row
+   * - 33
+     - run cannot rise from the synchronised en, because clk_pad is held low
+       while run is low, so the synchroniser never sees an edge.
+     - blocks enable
+     - run rises straight from en. Every other flip-flop is cleared while run
+       is low, so a short pulse on en leaves no state behind.
+     - ctrl_bench (short en pulses)
+   * - 34
+     - If clk_pad stopped while the gate was open, run would wait for the next
+       falling edge of clk_pad after en falls.
+     - none in normal use, because the core runs whenever run is high
+     - Not changed: dropping run or the gate enable straight from en would
+       bring back the cut pulse of case 31. A stop before the gate opens is
+       handled, because run then follows en.
+     - ctrl_bench (stopped-clock cases)

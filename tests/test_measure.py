@@ -34,6 +34,19 @@ def write_wave(path, time, value):
 
 # EDGES
 
+def test_first_edge_after_picks_the_next_edge():
+    edges = [1e-6, 2e-6, 3e-6]
+    assert measure.first_edge_after(edges, 1.5e-6) == 2e-6
+    assert measure.first_edge_after(edges, 0.0) == 1e-6
+    assert measure.first_edge_after(list(reversed(edges)), 0.5e-6) == 1e-6
+
+
+def test_first_edge_after_fails_without_an_edge():
+    with pytest.raises(MeasureError):
+        measure.first_edge_after([1e-6, 2e-6], 2e-6)
+    with pytest.raises(MeasureError):
+        measure.first_edge_after([], 0.0)
+
 def test_rising_edges_are_the_rising_ones():
     time, value = square(5e6, 0.3, 2e-6)
     edges = measure.rising_edges(time, value, 0.9)

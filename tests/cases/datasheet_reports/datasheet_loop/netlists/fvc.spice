@@ -1,0 +1,3 @@
+* fvc, extracted by Magic
+.subckt fvc vdd vss
+.ends fvc

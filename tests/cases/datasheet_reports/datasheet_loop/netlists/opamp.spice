@@ -1,0 +1,3 @@
+* opamp, extracted by Magic
+.subckt opamp vdd vss
+.ends opamp

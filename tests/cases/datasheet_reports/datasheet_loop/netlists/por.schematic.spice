@@ -1,0 +1,3 @@
+* por
+.subckt por vdd vss por_n
+.ends por

@@ -1,0 +1,3 @@
+* tails
+.subckt tails vdd vss
+.ends tails

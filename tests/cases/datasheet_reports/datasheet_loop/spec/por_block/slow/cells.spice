@@ -1,0 +1,2 @@
+.subckt por vdd vss por_n
+.ends por

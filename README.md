@@ -14,10 +14,10 @@ so the frequency follows R, C_F and Vref, while switching delay, supply and temp
            │ plate B, plate A phases                                               ▼
            └──────────── clk ◄── output_buffer ◄── drn_a, drn_b ── multivibrator (C_T 1p)
                                       │
-                                      └── clk_pad ──► clk_out
+                                      └── clk_pad ──► monoloop_ctrl ──► clk_out, ready, run
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, and the whole loop runs as transistors of the kit at every corner. The fvc and opamp are drawn (`layout/core.py`) and every bench simulates them from their extracted layouts.
+Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the whole loop runs as transistors of the kit at every corner. The fvc and opamp are drawn (`layout/core.py`) and every bench simulates them from their extracted layouts. The control logic is SystemVerilog (`rtl/monoloop_ctrl.sv`), taken through the kit's stock OpenROAD flow (`flow/`), and its routed netlist of kit cells runs in the product top's benches.
 
 | Block | File | Contents |
 |---|---|---|
@@ -28,7 +28,9 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and the whole loo
 | opamp | circuits/opamp.spice | drawn: interdigitated lvt PMOS pair folded into NMOS sinks, PMOS second stage, Miller compensation, bias master, wake switch |
 | output_buffer | circuits/output_buffer.spice | lvt-loaded comparator, separate drivers for the FVC clock and the pad |
 | monoloop_analog | circuits/monoloop_analog.spice | the blocks joined |
-| monoloop | circuits/monoloop.spice | product top; until the control logic lands, en drives run and clk_out is clk_pad buffered |
+| por | circuits/por.spice | power-on reset: a slow PMOS-charged ramp and a Schmitt trigger, por_n low until 2 to 10 µs after the supply is up |
+| monoloop_ctrl | rtl/monoloop_ctrl.sv, circuits/monoloop_ctrl.spice | enable synchroniser, clock gate (kit ICG) opening on clk_pad edge 9, ready on edge 512, power-down with whole pulses; the SPICE netlist is written by `make flow` |
+| monoloop | circuits/monoloop.spice | product top: por, monoloop_ctrl and monoloop_analog, vc_init tied to vref |
 
 ## Ports
 
@@ -39,32 +41,40 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and the whole loo
 | vctrl | input | 0.2 to 1.0 V, driven from at most 100 Ω |
 | vref | input | 1.0 V, source impedance up to 1 kΩ |
 | ibias | input | 5 µA sunk by the IP |
-| clk_out | output | square wave, 2 to 10 MHz at typical |
+| clk_out | output | square wave, 2 to 10 MHz at typical; opens on the ninth clock after enable |
+| ready | output | high from the 512th clock after enable, once the frequency has settled |
 
 ## Results
 
-All figures are from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone on 2026-12-24 (60 min on 8 cores, 459 CPU-minutes). fvc and opamp are simulated from their extracted layouts in every bench (extracted core); the other blocks are schematic. The model and the control logic are not built yet, so their rows have no figure.
+The datasheet, doc/datasheet.md, holds every row of both configurations with its limit, worst figure, corner, source and run, the ports and operating conditions, and plots of frequency against control voltage and of settling from enable. doc/make_datasheet.py writes it and its plots from the reports of a whole run. The table below is a summary.
+
+All figures are from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 916f31c on 2026-12-24. fvc and opamp are simulated from their extracted layouts in every bench (extracted core); the other analog blocks are schematic, and the logic is its routed netlist of kit cells. The function row at fast missed in that run (see below), and the fix came after it.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function (error from enable at 0.6 V, product top) | at most 1.5 % | 0.033 % (0.001 % at tt) | slow | extracted core |
-| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.148 % | fast | extracted core |
-| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.056 % | fast | extracted core |
-| mismatch (sigma at 6 MHz, 30 seeds) | at most 0.06 MHz | 0.020 MHz | tt | extracted core |
-| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.077 % | fast | extracted core |
-| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.128 % | fast, 85 C | extracted core |
-| settle (within 1 % from enable, on clk_pad) | at most 20 us | 10.4 us | slow | extracted core |
-| ringing (last 10 us, peak to peak) | at most 1.0 % | 0.23 % | tt | extracted core |
+| function (error from enable at 0.6 V, product top with its logic) | at most 1.5 % | 0.014 % at tt, 0.009 % at slow; fast missed in that run | tt | extracted core |
+| first_clk_out (en to the first clk_out edge, own row) | at most 20 us | 1.91 us at tt, 1.73 us at slow | tt | extracted core |
+| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.101 % | fast | extracted core |
+| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.035 % | fast | extracted core |
+| mismatch (sigma at 6 MHz, 30 seeds) | at most 0.06 MHz | 0.030 MHz | tt | extracted core |
+| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.047 % | fast | extracted core |
+| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.058 % | fast, 27 C | extracted core |
+| settle (within 1 % from enable, on clk_pad) | at most 20 us | 10.1 us | slow | extracted core |
+| ringing (last 10 us, peak to peak) | at most 1.0 % | 0.22 % | tt | extracted core |
 | startup (vc_init at vss and at vdd) | locked | locked | every corner | extracted core |
-| opamp_pm (into the fvc, tails and core) | at least 50 deg | 56.7 deg | fast | extracted core |
-| core_pm (core configuration) | at least 50 deg | 56.7 deg | fast | extracted core |
-| current at 10 MHz | at most 300 uA | 203 uA | tt | extracted core |
-| start_sum_low (lowest sum after enable, own row) | at least -0.3 V | -0.116 V | slow | extracted core |
+| opamp_pm (into the fvc, tails and core) | at least 50 deg | 59.7 deg | fast | extracted core |
+| core_pm (core configuration) | at least 50 deg | 59.7 deg | fast | extracted core |
+| current at 10 MHz | at most 300 uA | 218 uA | tt | extracted core |
+| model (against the loop at 0.2, 0.6 and 1.0 V) | at most 0.5 % | 0.076 % | fast | model against extracted core |
+| ctrl_bench, ctrl_reset (Icarus) | 0 | 0 and 0 | | RTL |
+| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (stock flow, 5 % derate) | 0, at least 0 ns | 0, 0.651 ns, 0.157 ns | | routed |
+| start_sum_low (lowest sum after enable, own row) | at least -0.3 V | -0.141 V | slow | extracted core |
+| por_release, por_delay (own rows, 10 us ramp) | at least 95 %, at least 1 us | 99.99 %, 2.09 us | fast | schematic |
 | jitter at 10 MHz (stretch, estimate from .noise) | at most 0.1 % | 0.175 %, missed | fast | schematic |
-| model | at most 0.5 % | not built | | |
-| control logic bench, reset, route and slack | 0 and 0 ns | not built | | |
 
-The core configuration passes DRC (KLayout and Magic), LVS and core_pm, and catches its planted fault. In the models configuration every block row is met at every corner except fvc_sum_settled at fast (0.77 mV against 0.25 mV on the extracted core), which is listed in signoff/pending; that run therefore ended SIGNOFF FAIL before the row was listed. The op-amp's offset sigma is 1.28 mV against the 1.5 mV budget. The settle figure is taken on clk_pad inside the loop, and the time to clk_out's first edge is open in signoff/pending (ctrl_clk_out_settling). The jitter bench has no drawn block in it. The range crossings are in doc/notes/crossings.md.
+The disable and power-up benches run the product top at tt. With en dropped at eight phases of clk_pad, clk_out gave exactly three more pulses each time, its shortest high pulse was 100.0 % of clk_pad's high time, and run fell after the last pulse every time. At power-up with en tied to vdd, run stayed low until por_n rose (0.0008 % of vdd once vdd had passed half its value), rose 0.47 ns after por_n, and clk_out opened on edge 9, 6.67 us after the ramp ended, with ready low. The core configuration passes DRC (KLayout and Magic), LVS and core_pm, and catches its planted fault. The op-amp's offset sigma is 1.41 mV against the 1.5 mV budget (tt, 30 samples). The jitter bench has no drawn block in it. The range crossings are in doc/notes/crossings.md.
+
+The function row at fast missed in that run because the loop decks' reltol of 3e-4 let the logic's count flip-flops take wrong states at the steep clk_pad edge, so clk_out kept closing again (doc/notes/function-fast-count.md). The function deck now keeps reltol at 1e-4. With it the function bench alone at fast (`signoff sim signoff/monoloop.toml function --corner fast`, extracted core) gives 0.0099 % and a first clk_out edge 3.54 us after enable. tt and slow were not run again at 1e-4.
 
 ## Commands
 
@@ -76,6 +86,12 @@ The core configuration passes DRC (KLayout and Magic), LVS and core_pm, and catc
 
 `make layout` draws the fvc and opamp cells into build/layout/ with layout/core.py, and `make layout-png` also writes the pictures doc/layout_fvc.png and doc/layout_opamp.png. `make test` draws them first, because both configurations read the GDS.
 
+`make flow` runs the control logic through the stock OpenROAD flow (sky130hd, slow and fast corners with a 5 % derate) and writes its routed netlist to circuits/monoloop_ctrl.spice. The ctrl_flow bench runs the same flow in CI and fails when the committed netlist differs from the flow's result. `tb/run.sh bench` and `tb/run.sh reset` run the logic's self-checking bench and its reset test in Icarus.
+
+`make model-params` runs the loop model's bench at the three corners into build/model/, and `make model-sweep` then sweeps the model over 41 control points and over temperature in 5 °C steps, writing doc/model_*.png and doc/notes/model-sweep.md. Both are outside CI.
+
+`make datasheet RUN="clean-clone CI run of DATE on commit HASH"` writes doc/datasheet.md, doc/datasheet_fv.png and doc/datasheet_settle.png from build/signoff/monoloop/report.json, build/signoff/core/report.json and the loop benches' run folders of that run. It fails when a report, a row or a waveform is missing.
+
 `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and process ranges (ss at 1.98 V and 0 °C, ff at 1.62 V and 85 °C, ss with resistors and capacitors low, ff with them high, sf and fs), outside CI. Its table is kept in doc/notes/crossings.md.
 
 ## Sign-off
@@ -86,7 +102,9 @@ Corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitor
 
 ## Layout of the repository
 
-- circuits/ holds the blocks and the two top levels.
+- circuits/ holds the blocks and the two top levels. circuits/monoloop_ctrl.spice is generated by flow/run.py.
+- rtl/ holds the control logic, tb/ its Icarus benches, and flow/ its OpenROAD flow script and constraints.
+- model/ holds the loop model and its command bench.
 - layout/core.py draws the fvc and opamp cells.
 - benches/ holds the ngspice decks and the Python that turns their waveforms into figures (measure.py, post.py). The loop decks are written by make_decks.py.
 - signoff/ holds the two configurations, the locked limits and the pending list.

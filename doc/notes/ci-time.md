@@ -31,3 +31,7 @@ Runs after the first of a deck started with vc_init at the lock of an earlier ru
 ## Result
 
 The clean-clone run of 2026-12-24 (.ci/run, 8 cores) took 60 min and 459 CPU-minutes. That run also simulates the drawn core from its extraction in every loop run, adds the start bench and plants two faults, so it is not directly comparable with the 370 CPU-minutes of the first landing, which was itself estimated from its wall time. The budget of 150 CPU-minutes is not met, and the row stays in signoff/pending (ci_cpu_time). A run on 2 cores would take about 230 min, past CI's 120-minute limit.
+
+## Run of commit 916f31c
+
+The clean-clone run of 2026-12-24 on commit 916f31c took 127.6 min on 8 cores and 716.8 CPU-minutes. It added the product top with the logic's kit cells to the function bench (about 30 CPU-minutes a corner), the disable bench (about 30 CPU-minutes at tt), the power-up bench (about 14 at tt), the model bench (about 19 a corner) and two planted faults, one of which runs the model bench again at every corner. No new attempt at the budget was made in that session.

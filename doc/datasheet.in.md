@@ -1,0 +1,78 @@
+# monoloop datasheet
+
+{{generated}}
+
+## Design
+
+monoloop is a closed-loop relaxation VCO on SKY130 for a microcontroller's internal clock. It tunes from 2 to 10 MHz over a 0.2 to 1.0 V control input. A source-coupled multivibrator (C_T = 1 pF MIM) makes the clock. A charge-dump frequency-to-voltage converter (FVC) and a Miller integrator steer the multivibrator's tail current until the charge that the FVC takes from the summing node each cycle equals the charge that the control resistor delivers. In lock
+
+    f = Vctrl / (R · C_F · Vref)
+
+with R = 200 kΩ (eight 25 kΩ res_high_po segments), C_F = 0.5 pF (eight 62.5 fF cap_mim_m3_1 units in a common-centroid array) and Vref = 1.0 V, so the nominal R·C_F is 100 ns. Switching delay, supply and temperature move only the integrator output vc, across the 12 pF integrating capacitor C_int. There is no trim, so every figure is untrimmed.
+
+The FVC and its op-amp are drawn, and every loop bench simulates them from their extracted layout. The multivibrator, tails, FVC phase generator, output buffer and power-on reset are simulated from their schematics. The control logic (monoloop_ctrl) is the kit's standard cells as placed and routed by the stock OpenROAD flow.
+
+R and C_F follow their corners, so the locked frequency does too. We measure both on replicas of the same geometry in every loop bench, and every error figure below is taken against the law with the R and C_F of its own corner and temperature.
+
+{{replicas}}
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | enable, active high, CMOS levels, may be tied high |
+| vctrl | input | control voltage, sets the frequency |
+| vref | input | reference voltage of the FVC |
+| ibias | input | bias current, sunk by the IP |
+| clk_out | output | square wave, 2 to 10 MHz at typical, gated until 8 clock edges after enable |
+| ready | output | high from clock edge 512 after enable until en falls |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | 0 | 27 | 85 | °C | |
+| vctrl | 0.2 | | 1.0 | V | source impedance at most 100 Ω |
+| vref | | 1.0 | | V | source impedance up to 1 kΩ |
+| ibias | | 5 | | µA | sunk by the IP |
+| clk_out load | | | 50 | fF | plus one sky130_fd_sc_hd__clkbuf_4, as in every bench |
+
+The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low).
+
+## Start and stop
+
+- A power-on reset holds run low and clears the control logic while vdd rises, and releases it at least 1 µs after the supply ramp ends. en may therefore be tied high.
+- When en is high, run rises and the loop starts from vc = Vref, which lies inside the locking range at every corner.
+- en is synchronised to the loop clock by two flip-flops. clk_out opens through the kit's clock gate in a low phase after 8 whole clock edges, so it starts with a whole pulse.
+- ready rises on clock edge 512. The count is set from the core's fast clamp (20.3 MHz), so ready never rises before the frequency is within 1 % (settle row and settling plot).
+- When en falls, ready falls at once, the clock gate closes in a low phase and run falls only after the gate has closed, so the last clk_out pulse is whole. A stopped clock still lets run fall.
+
+## Performance
+
+{{performance}}
+
+Source says where the figure comes from: extracted means the bench simulates the drawn fvc and opamp from their extracted layout, schematic means no drawn block is in the bench, and model means the Python loop model. Corner is where the worst figure was found. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+{{open}}
+
+## Sign-off checks
+
+{{checks}}
+
+## Frequency against control voltage
+
+{{fv_plot}}
+
+## Settling from enable
+
+{{settle_plot}}
+
+## Layout
+
+The drawn core is the FVC (C_F array with its dummy ring, flip switches, R and C_int) and the integrator op-amp (interdigitated lvt input pair with end dummies). Their DRC, LVS and extraction results are in the core column of the sign-off checks, and core_pm above is the phase margin on the extracted core.
+
+![fvc layout](layout_fvc.png)
+
+![opamp layout](layout_opamp.png)

@@ -1,7 +1,9 @@
 monoloop disable at eight phases of clk_pad, 1.0 V control
 
-* Same accuracy as the loop benches: reltol 3e-4 and a 0.5 ns step.
-.option reltol=3e-4
+* The product top carries the logic's kit cells, so reltol is 1e-4 as in the
+* function deck: at 3e-4 Newton can accept a point where a flip-flop's latch
+* flips at the steep clk_pad edge (doc/notes/function-fast-count.md).
+.option reltol=1e-4
 
 .include benches/sources.inc
 .include benches/pad_load.inc

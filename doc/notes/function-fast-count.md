@@ -8,4 +8,6 @@ The logic alone at fast, clocked through a kit buffer at 7.9 MHz, counted correc
 
 ## Fix
 
-The function deck, which is the only loop deck with the product top, keeps reltol at 1e-4 (benches/make_decks.py). The run time at fast was about the same in the 4 us copies (4.5 min for each). The disable and power-up decks run at tt alone and still use 3e-4. At tt their figures were as designed (three clk_out pulses after every en fall, clk_out opening on edge 9 at power-up), but the hazard is the same, and they were not run again at 1e-4.
+The function deck, which is the only loop deck with the product top at three corners, keeps reltol at 1e-4 (benches/make_decks.py). The run time at fast was about the same in the 4 us copies (4.5 min for each).
+
+The disable and power-up decks, which run the product top at tt, used 3e-4 until 2026-12-25. Their figures there were as designed (three clk_out pulses after every en fall, clk_out opening on edge 9 at power-up), but the hazard is the same, so both decks now use 1e-4 as well. Their figures at 1e-4 come from the next clean-clone CI run.

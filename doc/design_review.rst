@@ -217,8 +217,12 @@ cover the control logic and the power-on reset.
      - The op-amp's GBW is 37 MHz at ff with high passives, against 40 MHz,
        because the Miller capacitor is 15 % high.
      - about 0.02 % of accuracy at 1.0 V
-     - Not mended yet.
-     - make crossings (opamp_block); signoff/pending
+     - Three attempts recorded (Cc of 20.5 um, also Rz of 5 um, also an
+       80 uA second stage). Each gives 42.5 MHz but leaves the dump step at
+       0.41 to 0.65 mV at ff on 1.62 V, which costs more accuracy, so none
+       was adopted. Still missed at 37.0 MHz.
+     - signoff sim on the crossing configuration of make crossings
+       (opamp_block, opamp_pm, fvc_block); signoff/pending
    * - 28
      - On the extracted core the dump step left on sum at the fast corner's
        13.1 MHz is 0.77 mV against 0.25 mV, where the schematic met it.

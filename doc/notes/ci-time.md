@@ -28,6 +28,17 @@ The scatter is in the simulated periods themselves (it shows on the timing capac
 
 Runs after the first of a deck started with vc_init at the lock of an earlier run (the same control voltage at the other supply or temperature, or interpolated between two control voltages) and counted after 5 us. It did not hold: at enable the loop leaves vc_init before it locks. Before the start-transient repair the op-amp pulled vc to its clamp, and after it the hold lets vc settle at the op-amp's own diode point during the 1.6 us wake, so a preset run at slow and 0.2 V still took 11 us to settle within 1 % and failed the halves check by 9.6 to 10 % (tempco, slow, schematic). The decks were returned to the product's start from vc_init on vref.
 
+## Attempt 4: KLU sparse solver (measured, not adopted yet)
+
+ngspice on this machine is built with KLU, while the decks run with its default sparse solver. We ran the same decks with `.option klu` added and nothing else changed, each pair side by side on the same loaded machine (scratch clones under /tmp/work, commit 7c08d7e, tt, not kept):
+
+| Run | Default solver, CPU | KLU, CPU | Figure, default against KLU |
+|---|---|---|---|
+| current bench, one loop run at 1.0 V, 24 us, extracted core | 310 s | 286 s | 9.99448 against 9.99402 MHz over the counting window, 0.005 % apart; 218.26 against 218.28 uA |
+| disable bench, first of its eight phases, product top with kit cells, 4.1 us | 363 s | 318 s | clk_out edges within 18 ps of each other |
+
+KLU takes 8 to 12 % off the CPU time with the same waveforms. That is far from the factor of about five that the budget needs. It is not in the decks of this run, because every figure would have to be made again by a whole run before it lands.
+
 ## Result
 
 The clean-clone run of 2026-12-24 (.ci/run, 8 cores) took 60 min and 459 CPU-minutes. That run also simulates the drawn core from its extraction in every loop run, adds the start bench and plants two faults, so it is not directly comparable with the 370 CPU-minutes of the first landing, which was itself estimated from its wall time. The budget of 150 CPU-minutes is not met, and the row stays in signoff/pending (ci_cpu_time). A run on 2 cores would take about 230 min, past CI's 120-minute limit.

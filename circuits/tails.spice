@@ -11,20 +11,32 @@ Xvi vi vc vdeg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 Xrdeg vdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=92 ; about 93 kOhm
 
 * I_vi is turned around by a PMOS mirror and sourced into the difference node, against I_top sunk
-* there by one nbias unit. With the V-to-I sinking straight from that node, its degeneration drop
-* would hold the node above the tail threshold and leave a floor of 2 to 4 MHz. Here the node rises
-* to vdd once I_vi exceeds I_top, and the tail current falls smoothly to zero.
+* there. With the V-to-I sinking straight from that node, its degeneration drop would hold the node
+* above the tail threshold and leave a floor of 2 to 4 MHz. Here the node rises to vdd once I_vi
+* exceeds I_top, and the tail current falls smoothly to zero.
 Xvi_diode vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom at slow
 Xvi_copy diff vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* TOP CURRENT
+* I_top is V_GS/R of an lvt device less a fixed 2 uA from ibias. V_GS/R rises at ss, cold and with
+* low resistors, where the locked top is highest against the core's reach, and the subtraction
+* widens its spread to about 1.55 times between ss_rc_low and fast. A fixed multiple of ibias cannot
+* tell these corners apart and left the core short of 14 MHz at ss with low resistors and capacitors.
+Xunit pref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one 5 uA unit
+Xref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias_copy vgs_x pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 1 uA keeps vgs near threshold
+Xsub_copy diff pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 2 uA subtracted, sets the spread
+Xvgs vgs_x vgs_y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.45 to 0.53 V over the corners, area for flicker
+Xfollow diff vgs_x vgs_y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps vgs_x 0.39 V below vdd at slow
+Xrvgs vgs_y vss vss sky130_fd_pr__res_high_po w=0.35 l=63 ; about 64 kOhm, clamp 19.5 MHz at fast
+
 * DIFFERENCE I_TOP - I_VI
-Xtop diff nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_top, one 5 uA unit
 Xdiff_diode diff diff vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdiff_copy ngate diff vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xndiode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * MATCHED TAILS
-* 3.8 times the diode, about 19 uA each at vc = 0, which puts the clamp at 9.6 MHz at slow.
+* 3.8 times the diode, about 22 uA each at vc = 0 at typical and at fast, 31 uA at ss_rc_low.
 * Low current density keeps them saturated with src_a and src_b down at 0.3 V.
 Xtail_a src_a ngate_f vss vss sky130_fd_pr__nfet_01v8 w=22.9 l=1 nf=1 ad=6.641 as=6.641 pd=46.38 ps=46.38
 Xtail_b src_b ngate_f vss vss sky130_fd_pr__nfet_01v8 w=22.9 l=1 nf=1 ad=6.641 as=6.641 pd=46.38 ps=46.38
@@ -39,6 +51,7 @@ Xfilt_c ngate_f vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; about 1.6 pF, with 0.
 * DISABLE
 Xoff_p diff run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoff_n ngate run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_vgs vgs_x run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 * src_a and src_b carry theirs in multivibrator.spice, vc in opamp.spice.

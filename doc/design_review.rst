@@ -173,7 +173,8 @@ cover the control logic and the power-on reset.
      - stretch row, gates nothing
      - Three attempts recorded (larger I_top with a smaller mirror ratio,
        longer mirrors, an RC filter on the tails' gate line). The filter is
-       kept, 0.175 % at fast, still missed.
+       kept, 0.175 % at fast. The later V_GS/R top current (case 25) brought
+       it to 0.123 % at fast, still missed.
      - jitter bench at every corner; signoff/pending (jitter_stretch)
    * - 22
      - The drawn fvc would have carried the phase generator, which is logic
@@ -202,9 +203,11 @@ cover the control logic and the power-on reset.
        frequency at 1.0 V control is 14.0 MHz, above the core's 12.35 MHz
        clamp, so the top 12 % of the control range does not lock.
      - blocks the top of the range at that crossing
-     - Not mended yet: about 1.2 times more I_top at slow without more |Kv|
-       at fast.
-     - make crossings (core_range); signoff/pending
+     - I_top is now V_GS/R of an lvt device less a fixed 2 uA from ibias,
+       which rises at ss, cold and with low resistors. The clamp there is
+       17.9 MHz, 1.28 times the locked top, and 19.5 MHz at fast.
+     - signoff sim on the crossing configuration of make crossings
+       (core_range at every crossing); core_range at every corner
    * - 26
      - The dump step left on sum is 0.68 to 0.71 mV against 0.25 mV at ff on
        1.62 V and at ss with low passives, both near 13 to 14 MHz.

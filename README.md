@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the wh
 | Block | File | Contents |
 |---|---|---|
 | multivibrator | circuits/multivibrator.spice | lvt NMOS cross-coupled pair, 1 pF MIM C_T, NMOS diode clamps, start-up hold |
-| tails | circuits/tails.spice | I_top from nbias less an NMOS V-to-I on vc, RC filter on the tails' gate line, two matched NMOS tails |
+| tails | circuits/tails.spice | I_top as V_GS/R of an lvt device less a fixed part from ibias, less an NMOS V-to-I on vc, RC filter on the tails' gate line, two matched NMOS tails |
 | fvc_phases | circuits/fvc_phases.spice | FVC phase generator (non-overlapping plate B phases, lagging plate A phases, soft and finish dump), reset hold with its wake delay |
 | fvc | circuits/fvc.spice | drawn: 8-unit C_F array in a dummy ring, flip switches, 200 kΩ R, 12 pF C_int array, reset switches |
 | opamp | circuits/opamp.spice | drawn: interdigitated lvt PMOS pair folded into NMOS sinks, PMOS second stage, Miller compensation, bias master, wake switch |

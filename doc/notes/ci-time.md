@@ -39,6 +39,12 @@ ngspice on this machine is built with KLU, while the decks run with its default 
 
 KLU takes 8 to 12 % off the CPU time with the same waveforms. That is far from the factor of about five that the budget needs. It is not in the decks of this run, because every figure would have to be made again by a whole run before it lands.
 
+## Lower bound
+
+The locked rows and corners fix how many loop runs a whole run makes, and the loop's own settling and the window halves check fix how long each must be. A whole run makes 142 loop transients from enable: function 3, accuracy 9, linearity 15, mismatch 30, tempco 18, supply 36 (four runs at each of three temperatures at each corner), settle 6, startup 6, current 1, and the model bench's 9 with 9 more for its planted fault. Each simulates 0.5 us before enable, the wait of 15 to 20 us (about 1.6 us of reset hold and 10 loop time constants of up to 2 us) and a window of 26/(Vctrl 7 MHz), 18.6 us at 0.2 V and 3.7 us at 1.0 V. That adds up to about 4,060 us of simulated loop time, with the disable and power-up benches on top.
+
+The run of 916f31c spent about 720 CPU-minutes, almost all of it in those runs, which is about 10 CPU-seconds for each simulated microsecond on that machine. To fit 150 CPU-minutes with the same runs, a simulated microsecond would have to cost at most about 2 CPU-seconds, five times less than now. The numerics that would give that (attempt 1) scatter the periods by 1 to 10 % and fail the halves check, KLU gives about 10 %, and shorter runs (attempts 2 and 3) hit the settling time that the rows themselves measure. So the budget cannot be met with the whole loop on transistors at every locked row and corner, and the row stays listed with the figure of the last clean-clone run.
+
 ## Result
 
 The clean-clone run of 2026-12-24 (.ci/run, 8 cores) took 60 min and 459 CPU-minutes. That run also simulates the drawn core from its extraction in every loop run, adds the start bench and plants two faults, so it is not directly comparable with the 370 CPU-minutes of the first landing, which was itself estimated from its wall time. The budget of 150 CPU-minutes is not met, and the row stays in signoff/pending (ci_cpu_time). A run on 2 cores would take about 230 min, past CI's 120-minute limit.

@@ -13,7 +13,7 @@ The three signed-off corners pair slow transistors with low supply, cold and hig
 
 ## What missed
 
-- **ss_rc_low, core range.** Low R and C_F put the locked frequency at 1.0 V control at 14.0 MHz (13.9 MHz by the fvc bench's replicas), while slow transistors at 1.62 V and 0 C clamp the core at 12.35 MHz. No vc reaches it, so the loop cannot lock over the top 12 % of the control range there. The 0.2 V end (2.8 MHz) is inside the range. Mending it needs about 1.2 times more I_top at slow without raising |Kv| at fast, where the sampled loop's gain per cycle is already near its 0.45 bound. It is listed in signoff/pending (crossing_ss_rc_low_range).
+- **ss_rc_low, core range.** Low R and C_F put the locked frequency at 1.0 V control at 14.0 MHz (13.9 MHz by the fvc bench's replicas), while slow transistors at 1.62 V and 0 C clamp the core at 12.35 MHz. No vc reaches it, so the loop cannot lock over the top 12 % of the control range there. The 0.2 V end (2.8 MHz) is inside the range. Mending it needs about 1.2 times more I_top at slow without raising |Kv| at fast, where the sampled loop's gain per cycle is already near its 0.45 bound. It was listed in signoff/pending until I_top became V_GS/R of an lvt device less a fixed 2 uA (doc/notes/core-range-crossing.md). With that, core_range at ss_rc_low gives vc 0.700 V at the top, 0.39 V of headroom and a clamp of 17.89 MHz, 1.279 times the locked top, and the other crossings hold (`signoff sim build/crossings/crossings.toml core_range --corner CROSSING`, 2026-12-25). The table below is from the earlier run and was not regenerated.
 - **ff_1v62_85c and ss_rc_low, FVC settling.** The dump step left on sum at the end of the dump phase is 0.68 and 0.71 mV against 0.25 mV. Both crossings clock the FVC near its highest rate (13.1 and 13.9 MHz) with the op-amp on 1.62 V, where the fast corner runs the same rate on 1.98 V and passes. The op-amp's GBW there is 42.6 and 50.7 MHz, so GBW alone does not explain it, and the low supply is what the two share. The cause is not analysed yet. The budget gives the term 0.09 % at 13.8 MHz. At 0.7 mV it is about 0.14 % at 1.0 V control. Listed in signoff/pending (crossing_fvc_sum_settled).
   After the op-amp's second stage went to 65 uA with Rz of 4.5 um (doc/notes/dump-settling-extracted.md) these crossings were run again for fvc_block and opamp_block alone, with the crossing configuration that `make crossings` writes (`signoff sim build/crossings/crossings.toml fvc_block opamp_block --corner CROSSING`). fvc_sum_settled is now 0.023 mV at ff_1v62_85c, 0.12 mV at ss_rc_low and 0.012 mV at ff_rc_high, all met. opamp_gbw at ff_rc_high is 37.03 MHz, still missed. The table below is from the earlier run and was not regenerated.
 - **ff_rc_high, op-amp GBW.** 37.0 MHz against 40 MHz, because high capacitors raise the Miller capacitor by about 15 % while the fast corner's gm is not higher at the same bias. The GBW term of the accuracy budget grows from 0.23 % to about 0.25 % at 1.0 V. Listed (crossing_opamp_gbw).

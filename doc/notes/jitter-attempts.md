@@ -37,3 +37,7 @@ With the filter and the start-up fix in place, settle reads 9.9 us at slow (0.35
 ## What is left
 
 At fast after the filter, the flicker noise of the I_top unit and the bias master below the pole makes about half the ramp noise, tail_b about 15 % and the filter resistor about 11 %. tail_b and the threshold noise alone already give 0.081 % at fast. The two unit devices are 2 um² copies of the op-amp's bias master, and every nbias mirror in the IP is built from that unit, so their flicker can't be cut from the tails alone. Moving the pole closer to the loop bandwidth would cut more, at the cost of loop phase.
+
+## After the V_GS/R top current
+
+The top current was later rebuilt for the core's range at ss with low passives (doc/notes/core-range-crossing.md): I_top is now V_GS/R of an lvt device less a fixed 2 uA, and the I_top unit of the table above is gone. The jitter bench then gives 0.0999 % at tt, 0.086 % at slow and 0.123 % at fast (`signoff sim signoff/monoloop.toml jitter --corner X`, scratch clone of commit 7c08d7e with the new tails, schematic). The fixed unit's noise now reaches the node through both the 1 uA bias of the V_GS device and the 2 uA that is subtracted, and the two partly cancel. The row is met at tt and slow and still missed at fast.

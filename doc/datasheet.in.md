@@ -46,7 +46,7 @@ The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capac
 - A power-on reset holds run low and clears the control logic while vdd rises, and releases it at least 1 µs after the supply ramp ends. en may therefore be tied high.
 - When en is high, run rises and the loop starts from vc = Vref, which lies inside the locking range at every corner.
 - en is synchronised to the loop clock by two flip-flops. clk_out opens through the kit's clock gate in a low phase after 8 whole clock edges, so it starts with a whole pulse.
-- ready rises on clock edge 512. The count is set from the core's fast clamp (20.3 MHz), so ready never rises before the frequency is within 1 % (settle row and settling plot).
+- ready rises on clock edge 512. The count was set from the core's fast clamp of 20.3 MHz, above the 19.5 MHz of the present tails, so ready never rises before the frequency is within 1 % (settle row and settling plot).
 - When en falls, ready falls at once, the clock gate closes in a low phase and run falls only after the gate has closed, so the last clk_out pulse is whole. A stopped clock still lets run fall.
 
 ## Performance

@@ -52,3 +52,28 @@ The clean-clone run of 2026-12-24 (.ci/run, 8 cores) took 60 min and 459 CPU-min
 ## Run of commit 916f31c
 
 The clean-clone run of 2026-12-24 on commit 916f31c took 127.6 min on 8 cores and 716.8 CPU-minutes. It added the product top with the logic's kit cells to the function bench (about 30 CPU-minutes a corner), the disable bench (about 30 CPU-minutes at tt), the power-up bench (about 14 at tt), the model bench (about 19 a corner) and two planted faults, one of which runs the model bench again at every corner. No new attempt at the budget was made in that session.
+
+## Run of commit 7c08d7e
+
+The clean-clone run of 2026-12-25 on commit 7c08d7e ran beside scratch simulations on the same 8 cores (two helpers' block benches, the KLU pairs above and loop runs of the new tails), up to 16 ngspice runs at once. It took 172.0 min and 794.7 CPU-minutes and ended SIGNOFF FAIL, because accuracy at tt ran past its 18 minutes and linearity at tt and slow past their 30 minutes. No row was missed on its figure, and the core configuration passed. Every other row held, including function at fast (0.0099 %). The minutes of each bench are about twice its time on an otherwise idle machine, so a clean-clone run must not share the machine with other simulations.
+
+## Run of commit 982ed3a
+
+The clean-clone run of 2026-12-25 on commit 982ed3a took 155.5 min and 801.5 CPU-minutes on 8 cores. For its first hour it shared the machine with the end of the run of 7c08d7e (up to 14 ngspice runs at once), so its wall times are long. The table gives the wall time of each bench's ngspice runs, summed over its corners and samples, from the times of its run folders. Each run is one thread, so these are upper bounds on its CPU time.
+
+| Bench | Runs (corners or samples) | Wall minutes, summed |
+|---|---|---|
+| supply | 9 | 183.9 |
+| function | 3 | 136.9 |
+| mismatch | 30 | 122.5 |
+| tempco | 3 | 96.5 |
+| linearity | 3 | 71.9 |
+| accuracy | 3 | 45.7 |
+| disable | 1 | 40.8 |
+| model | 3 | about 35 |
+| startup | 3 | 26.9 |
+| settle | 3 | 25.2 |
+| powerup | 1 | 17.7 |
+| every block bench together | | 18.5 |
+
+Several benches came within a minute or two of their minutes in that run (tempco at fast 35.9 of 36, supply 23.8 of 24, accuracy 17.0 of 18). The minutes of every loop and sequence bench were raised after it to about twice its slowest corner there.

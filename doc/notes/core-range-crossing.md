@@ -73,11 +73,12 @@ Runs from a scratch clone of commit 7c08d7e with the new tails (2026-12-25), fvc
 | jitter, period_jitter_pct | slow | 0.105 % | 0.086 % | `signoff sim signoff/monoloop.toml jitter --corner slow` |
 | jitter, period_jitter_pct | fast | 0.175 % | 0.123 % | `signoff sim signoff/monoloop.toml jitter --corner fast` |
 | start, start_sum_low | tt | -0.1066 V | -0.1068 V | `signoff sim signoff/monoloop.toml start --corner tt` |
+| start, start_sum_low | the six crossings | -0.08 to -0.11 V | -0.080 to -0.133 V, lowest at ss_rc_low | `signoff sim build/crossings/crossings.toml start --corner ss_1v98_0c,ff_1v62_85c,ss_rc_low,ff_rc_high,sf,fs` |
 | opamp_pm | fast | 59.7 deg | 59.66 deg | `signoff sim signoff/monoloop.toml opamp_pm --corner fast` |
 | settle, ringing | slow | 9.9 us, 0.35 % | 10.21 us, 0.177 % | `signoff sim signoff/monoloop.toml settle --corner slow` |
 | accuracy | ss_rc_low | top of range does not lock | 0.064, -0.035 and -0.079 % at 0.2, 0.6 and 1.0 V | `signoff sim build/crossings/crossings.toml accuracy --corner ss_rc_low` |
 
-The "before" jitter at tt and start were run the same way from an export of commit 7c08d7e. The other "before" figures are those of doc/notes/jitter-attempts.md (jitter, settle), the README's run of 916f31c (opamp_pm) and the core_range table above. At ss_rc_low the loop now locks at 14.0 MHz with 1.0 V control.
+The "before" jitter at tt and start were run the same way from an export of commit 7c08d7e. The other "before" figures are those of doc/notes/crossings.md (start at the crossings), doc/notes/jitter-attempts.md (jitter, settle), the README's run of 916f31c (opamp_pm) and the core_range table above. At ss_rc_low the loop now locks at 14.0 MHz with 1.0 V control.
 
 The tail noise density weighted over the ramp falls from 9.40 to 7.03 pA/sqrt(Hz) at tt. We did not break the noise down by device. A likely reason is that the old I_top unit's flicker reached the tails in full, whereas the reference unit's noise now enters both the 1 uA bias of Xvgs and the subtracted 2 uA, which partly cancel. Xrvgs makes noise in .noise (checked at tt and fast with a separate tails-only deck).
 
@@ -89,5 +90,5 @@ The tails' own supply current at the 10 MHz point at tt rises from 10.6 to 19.9 
 
 Outside the whole clean-clone run that follows this change, these were not run:
 - core_range at the crossings on the design before the change, other than ss_rc_low (taken from doc/notes/crossings.md).
-- start at slow and fast, and fvc_block and buffer_slow, at the crossings.
+- start at slow and fast (the whole run checks them), and fvc_block and buffer_slow at the crossings (neither holds the tails).
 - the loop benches at the crossings other than accuracy at ss_rc_low.

@@ -10,4 +10,4 @@ The logic alone at fast, clocked through a kit buffer at 7.9 MHz, counted correc
 
 The function deck, which is the only loop deck with the product top at three corners, keeps reltol at 1e-4 (benches/make_decks.py). The run time at fast was about the same in the 4 us copies (4.5 min for each).
 
-The disable and power-up decks, which run the product top at tt, used 3e-4 until 2026-12-25. Their figures there were as designed (three clk_out pulses after every en fall, clk_out opening on edge 9 at power-up), but the hazard is the same, so both decks now use 1e-4 as well. Their figures at 1e-4 come from the next clean-clone CI run.
+The disable and power-up decks, which run the product top at tt, used 3e-4 until 2026-12-25. Their figures there were as designed (three clk_out pulses after every en fall, clk_out opening on edge 9 at power-up), but the hazard is the same, so both decks now use 1e-4 as well. At 1e-4, in the clean-clone run of 982ed3a, clk_out again gave three pulses after every en fall with its shortest high pulse at 100.08 % of clk_pad's, and opened on edge 9 at power-up. The disable bench took 40 minutes and the power-up bench 17. In the same run function at fast gave 0.0107 % with its first clk_out edge 3.58 us after enable.

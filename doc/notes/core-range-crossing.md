@@ -36,7 +36,7 @@ Every core_range figure below comes from
 nice -n 10 signoff sim build/crossings/crossings.toml core_range --corner CORNER --out build/work/tails/a1_CORNER
 ```
 
-with build/crossings/crossings.toml written by the configuration step of benches/crossings.py. Its tt, slow and fast corners are those of signoff/monoloop.toml. The "before" figures at tt, slow, fast and ss_rc_low come from the same command on the unchanged checkout (commit 7c08d7e, folders build/work/tails/base_CORNER). The "before" figures at the other crossings are from the table in doc/notes/crossings.md, which was run on an earlier commit and was not repeated.
+with build/crossings/crossings.toml written by the configuration step of benches/crossings.py. core_range holds the multivibrator and tails alone, so these figures are schematic. Its tt, slow and fast corners are those of signoff/monoloop.toml. The "before" figures at tt, slow, fast and ss_rc_low come from the same command on the unchanged checkout (commit 7c08d7e, folders build/work/tails/base_CORNER). The "before" figures at the other crossings are from the table in doc/notes/crossings.md, which was run on an earlier commit and was not repeated.
 
 | Corner | vc at top (V) | Headroom (V) | Clamp ratio | Clamp (MHz) | \|Kv\| (MHz/V) | Locked top (MHz) |
 |---|---|---|---|---|---|---|
@@ -81,6 +81,10 @@ Runs from a scratch clone of commit 7c08d7e with the new tails (2026-12-25), fvc
 The "before" jitter at tt and start were run the same way from an export of commit 7c08d7e. The other "before" figures are those of doc/notes/crossings.md (start at the crossings), doc/notes/jitter-attempts.md (jitter, settle), the README's run of 916f31c (opamp_pm) and the core_range table above. At ss_rc_low the loop now locks at 14.0 MHz with 1.0 V control.
 
 The tail noise density weighted over the ramp falls from 9.40 to 7.03 pA/sqrt(Hz) at tt. We did not break the noise down by device. A likely reason is that the old I_top unit's flicker reached the tails in full, whereas the reference unit's noise now enters both the 1 uA bias of Xvgs and the subtracted 2 uA, which partly cancel. Xrvgs makes noise in .noise (checked at tt and fast with a separate tails-only deck).
+
+## Settling waveform
+
+In the clean-clone run of 982ed3a (settle at slow, extracted core) the cycle frequency after the reset hold runs high and falls without undershoot. At 0.2 V control it is 424 % above the final 1.556 MHz at 2 us, 9 % at 8 us, 0.4 % at 12 us and within 0.02 % from 15 us. At 1.0 V it peaks 8.5 % above the final 7.772 MHz at 3 us and is within 0.1 % from 12 us. This is the shape of the earlier tails, with the settle figure 10.2 us against 9.9 to 10.1 us before.
 
 ## Supply current
 

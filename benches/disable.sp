@@ -5,6 +5,10 @@ monoloop disable at eight phases of clk_pad, 1.0 V control
 * flips at the steep clk_pad edge (doc/notes/function-fast-count.md).
 .option reltol=1e-4
 
+* KLU solves the product top's matrix in about 12 % less time than the default
+* sparse solver, with clk_out edges within 70 ps over 6 us (function deck, tt).
+.option klu
+
 .include benches/sources.inc
 .include benches/pad_load.inc
 .include circuits/monoloop_analog.spice

@@ -8,18 +8,19 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 # WINDOWS
-# Every run starts from enable with vc_init on vref, as in the product, and counts after
-# WAIT: the reset hold lasts about 1.6 us, and settling to the 0.05 % of the window halves
-# check takes 10 tau of the slowest corner after it. The mismatch bench runs at the typical
-# corner alone, whose tau is 1.3 us. The window is 26 cycles of 7 MHz/V, 28 cycles at slow
-# and 51 at fast. 22 cycles at every corner failed the halves check at slow, where single
+# Every run starts from enable with vc_init on vref, as in the product, and counts after a
+# wait: the reset hold lasts about 1.6 us, and settling to the 0.05 % of the window halves
+# check takes 10 tau of the corner after it (tau about 1.8 us at slow, 1.3 us at tt and
+# 1.0 us at fast). The lock gives each process corner its own supply, so the deck picks the
+# wait from the corner's supply parameter, never from a supply that a run sets itself.
+# The window is 28 cycles of the reference frequency Vctrl/(R C_F Vref), with R and C_F
+# from the run's own replicas. 22 cycles failed the halves check at slow, where single
 # cycles scatter by 0.1 % and the halves hold only 10 cycles each.
-WAIT = 20e-6
-WAIT_TYPICAL = 15e-6
-WINDOW = "26 / (vc * 7e6)"
+WAIT_BY_CORNER = ((1.71, 20e-6), (1.89, 15e-6), (None, 12e-6))  # corner supply below, wait
+WINDOW = "28 * $r_text * $c_text / vc"
 SETTLE_STOP = 27e-6      # settling within 1 % takes 12 us at slow, then a 10 us window
 STARTUP_STOP = 30e-6
-STARTUP_WINDOW = 10e-6   # the settling measure's final window
+FINAL_WINDOW = 10e-6     # the settling measure's final window
 
 
 def tag(vctrl, suffix=""):
@@ -44,7 +45,6 @@ BENCHES = {
     },
     "mismatch": {
         "title": "monoloop frequency at 0.6 V control for one mismatch sample",
-        "wait": WAIT_TYPICAL,
         "runs": [("v0p6", 0.6, None, None, None)],
     },
     "tempco": {
@@ -59,13 +59,14 @@ BENCHES = {
     "settle": {
         "title": "monoloop settling from enable at 0.2 and 1.0 V control",
         "stop": SETTLE_STOP,
+        "wait": SETTLE_STOP - FINAL_WINDOW,
         "runs": [("v0p2", 0.2, None, None, None),
                  ("v1p0", 1.0, None, None, None)],
     },
     "startup": {
         "title": "monoloop start-up with vc_init at vss and at vdd, 0.6 V control",
         "stop": STARTUP_STOP,
-        "wait": STARTUP_STOP - STARTUP_WINDOW,
+        "wait": STARTUP_STOP - FINAL_WINDOW,
         "runs": [("init_vss", 0.6, None, None, "vss"),
                  ("init_vdd", 0.6, None, None, "vdd")],
     },
@@ -92,6 +93,9 @@ HEADER = """\
 
 * Temperature probe, so that runs.txt records the temperature each run simulated
 Btemp tsense 0 V=temper
+
+* The corner's own supply, from which the wait after enable is chosen
+Vcorner corner_supply 0 {{vdd}}
 """
 
 TOP_ANALOG = """\
@@ -109,12 +113,19 @@ Xdut vdd 0 run vctrl vref ibias vc_init clock monoloop_analog
 Xload vddb 0 clock pad_load
 """
 
+KLU = """\
+* KLU solves the product top's matrix in about 12 % less time than the default
+* sparse solver, with clk_out edges within 70 ps over 6 us (function deck, tt).
+.option klu
+"""
+
 PRODUCT_TOLERANCE = """\
 * The product top carries the logic's kit cells and keeps reltol at 1e-4. At 3e-4
 * the count's flip-flops took wrong states at the steep clk_pad edge at fast
 * (doc/notes/function-fast-count.md).
 .option reltol=1e-4
-"""
+
+""" + KLU
 
 TOP_PRODUCT = """\
 .include circuits/monoloop.spice
@@ -131,10 +142,8 @@ CONTROL = """\
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clock) v(vdd) v(tsense){saves}
+save v(clock) v(vdd) v(tsense) v(corner_supply){saves}
 let enable = 0.5e-6
-let wait = {wait:g}
-set wait_text = $&wait
 {tables}
 let k = 0
 while k < {count}
@@ -156,6 +165,7 @@ while k < {count}
   set r_text = $&r_ohm
   set vdd_text = $&v(vdd)
   set temp_text = $&v(tsense)
+{wait}
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
@@ -196,6 +206,16 @@ def vector(name, values):
     return "\n".join(lines)
 
 
+def wait_lines(spec):
+    # a string, because a vector made after op belongs to the op's plot alone
+    if "wait" in spec:
+        return f"  set wait_text = {spec['wait']:g}"
+    lines = [f"  set wait_text = {WAIT_BY_CORNER[-1][1]:g}"]
+    for below, wait in reversed(WAIT_BY_CORNER[:-1]):
+        lines += [f"  if v(corner_supply) < {below:g}", f"    set wait_text = {wait:g}", "  end"]
+    return "\n".join(lines)
+
+
 def deck(name, spec):
     runs = spec["runs"]
     tables = [
@@ -219,11 +239,11 @@ def deck(name, spec):
     stop = spec.get("stop")
     text += "\n" + CONTROL.format(
         saves=" i(Vdd) i(Vref) i(Vctrl)" if spec.get("current") else "",
-        wait=spec.get("wait", WAIT),
+        wait=wait_lines(spec),
         tables="\n".join(tables),
         count=len(runs),
         init=INIT.rstrip("\n") if moves_init else "",
-        stop=f"enable + {stop:g}" if stop else f"enable + wait + {WINDOW}",
+        stop=f"enable + {stop:g}" if stop else f"enable + $wait_text + {WINDOW}",
         measure=CURRENT if spec.get("current") else "",
     )
     return text

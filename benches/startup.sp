@@ -15,6 +15,9 @@ monoloop start-up with vc_init at vss and at vdd, 0.6 V control
 * Temperature probe, so that runs.txt records the temperature each run simulated
 Btemp tsense 0 V=temper
 
+* The corner's own supply, from which the wait after enable is chosen
+Vcorner corner_supply 0 {vdd}
+
 * vc_init from 1 kohm, at a share of the supply
 .param init_share=0
 Vinit init_src 0 {init_share*vsup}
@@ -27,10 +30,8 @@ Xload vddb 0 clock pad_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clock) v(vdd) v(tsense)
+save v(clock) v(vdd) v(tsense) v(corner_supply)
 let enable = 0.5e-6
-let wait = 2e-05
-set wait_text = $&wait
 set tags = ( init_vss init_vdd )
 let controls = vector(3)
 let controls[0] = 0.6
@@ -65,6 +66,7 @@ while k < 2
   set r_text = $&r_ohm
   set vdd_text = $&v(vdd)
   set temp_text = $&v(tsense)
+  set wait_text = 2e-05
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f

@@ -15,6 +15,9 @@ monoloop frequency at 1.62 and 1.98 V supply, 0.2 and 1.0 V control
 * Temperature probe, so that runs.txt records the temperature each run simulated
 Btemp tsense 0 V=temper
 
+* The corner's own supply, from which the wait after enable is chosen
+Vcorner corner_supply 0 {vdd}
+
 Xdut vdd 0 run vctrl vref ibias vref clock monoloop_analog
 Xload vddb 0 clock pad_load
 
@@ -22,10 +25,8 @@ Xload vddb 0 clock pad_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clock) v(vdd) v(tsense)
+save v(clock) v(vdd) v(tsense) v(corner_supply)
 let enable = 0.5e-6
-let wait = 2e-05
-set wait_text = $&wait
 set tags = ( v0p2_s1p62 v0p2_s1p98 v1p0_s1p62 v1p0_s1p98 )
 let controls = vector(5)
 let controls[0] = 0.2
@@ -62,10 +63,17 @@ while k < 4
   set r_text = $&r_ohm
   set vdd_text = $&v(vdd)
   set temp_text = $&v(tsense)
+  set wait_text = 1.2e-05
+  if v(corner_supply) < 1.89
+    set wait_text = 1.5e-05
+  end
+  if v(corner_supply) < 1.71
+    set wait_text = 2e-05
+  end
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
-  let tstop = enable + wait + 26 / (vc * 7e6)
+  let tstop = enable + $wait_text + 28 * $r_text * $c_text / vc
   set tstop_text = $&tstop
   tran 0.5n $tstop_text
   let position = k + 1

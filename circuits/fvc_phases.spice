@@ -18,11 +18,13 @@ XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 .ends fvc_nand2
 
-* Long-channel inverter pair. Three pairs set the non-overlap gap (1.2 ns at fast,
-* 1.5 ns at tt, 2.2 ns at slow) and two pairs set the plate A lag.
-.subckt fvc_delay a y vdd vss
-X1 a m vdd vss fvc_inv wn=0.42 wp=1.0 l=0.65
-X2 m y vdd vss fvc_inv wn=0.42 wp=1.0 l=0.65
+* Long-channel inverter pair. A pair of 1.5 um sets the non-overlap gap (1.3 ns at fast,
+* 1.5 ns at tt, 2.1 ns at slow), a pair of 1.3 um the plate A lag. One long pair in place
+* of three or two 0.65 um pairs has about the same delay at every corner with 24 fewer
+* transistors and fewer edges in a row, which the loop benches pay for at every step.
+.subckt fvc_delay a y vdd vss l=1.5
+X1 a m vdd vss fvc_inv wn=0.42 wp=1.0 l={l}
+X2 m y vdd vss fvc_inv wn=0.42 wp=1.0 l={l}
 .ends fvc_delay
 
 .subckt fvc_phases vdd vss run nbias clk phb1 phb2 pha1 pha1_b soft fin hold hold_b wake
@@ -36,28 +38,22 @@ Xclk_p clk_n clk_p vdd vss fvc_inv
 * PLATE B PHASES
 * Each NOR waits for the other phase at the switch gate, so the gap covers the drivers.
 Xnor1 clk_p phb2 nb1 vdd vss fvc_nor2
-Xgap1a nb1 gb1a vdd vss fvc_delay
-Xgap1b gb1a gb1b vdd vss fvc_delay
-Xgap1c gb1b gb1c vdd vss fvc_delay
+Xgap1 nb1 gb1c vdd vss fvc_delay l=1.5
 Xdrv1a gb1c gb1d vdd vss fvc_inv
 Xdrv1b gb1d phb1 vdd vss fvc_inv wn=0.84 wp=1.68
 
 Xnor2 clk_n phb1 nb2 vdd vss fvc_nor2
-Xgap2a nb2 gb2a vdd vss fvc_delay
-Xgap2b gb2a gb2b vdd vss fvc_delay
-Xgap2c gb2b gb2c vdd vss fvc_delay
+Xgap2 nb2 gb2c vdd vss fvc_delay l=1.5
 Xdrv2a gb2c gb2d vdd vss fvc_inv
 Xdrv2b gb2d phb2 vdd vss fvc_inv wn=0.84 wp=1.68
 
 * PLATE A PHASES
 * Plate B's phases delayed by about 1 ns, so plate B closes and opens first.
-Xlag1a phb1 la1a vdd vss fvc_delay
-Xlag1b la1a la1b vdd vss fvc_delay
+Xlag1 phb1 la1b vdd vss fvc_delay l=1.3
 Xdrv3a la1b pha1_b vdd vss fvc_inv
 Xdrv3b pha1_b pha1 vdd vss fvc_inv wn=0.84 wp=1.68
 
-Xlag2a phb2 la2a vdd vss fvc_delay
-Xlag2b la2a la2b vdd vss fvc_delay
+Xlag2 phb2 la2b vdd vss fvc_delay l=1.3
 Xdrv4a la2b pha2_b vdd vss fvc_inv
 Xdrv4b pha2_b pha2 vdd vss fvc_inv wn=0.84 wp=1.68
 

@@ -36,6 +36,11 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # edges into the analog phase generator.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__clkbuf_4
 
+# CLOCK TREE
+# The tree has 16 sinks in a 50 um core, so clkbuf_2 drives each level. The stock
+# clkbuf_8 roots hung 40 transistors on clk_pad in every loop bench for no timing gain.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+
 # TIMING REPAIR
 # Port budgets follow the built tree, so timing is repaired after the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1

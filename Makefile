@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.part.toml,$(CONFIGS))
 BENCH ?= function
 CORNER ?= tt
 VCTRL ?= 0.6

@@ -8,7 +8,8 @@ requirement was eased. A second review of the plan added cases 15 to 18, and
 case 19 was found while the loop benches were written. Cases 20 to 24 and 28 come from
 the review of the first landing and from drawing the core, and cases 25 to 27
 from running the block benches at the crossings of the ranges. Cases 29 to 34
-cover the control logic and the power-on reset.
+cover the control logic and the power-on reset, and case 35 the CI time of the
+whole circuit with its logic.
 
 .. list-table::
    :header-rows: 1
@@ -280,3 +281,14 @@ cover the control logic and the power-on reset.
        bring back the cut pulse of case 31. A stop before the gate opens is
        handled, because run then follows en.
      - ctrl_bench (stopped-clock cases)
+   * - 35
+     - With the logic's kit cells in the function, disable and power-up
+       benches and the model bench with its planted fault, a whole CI run took
+       801.5 CPU-minutes and did not finish within CI's 120 minutes.
+     - blocks every landing
+     - Clock tree and pad load of clkbuf_2, one long inverter pair for each
+       phase delay, waits after enable by corner (20, 15 and 12 us), windows
+       of 28 reference cycles, KLU on the product top. Still over the
+       150 CPU-minute budget.
+     - CPU and wall time that .ci/run prints; signoff/pending (ci_cpu_time);
+       fvc_block at every corner and crossing for the phase delays

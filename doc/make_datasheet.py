@@ -56,12 +56,13 @@ def read_toml(path):
 
 
 def read_config(path):
-    """Rows and benches of a configuration with its included files, in file order."""
+    """Rows and benches of a configuration with its included files, the locked limits first."""
     path = Path(path)
     data = read_toml(path)
     includes = data.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
     rows, benches, cells = [], {}, set()
-    for name in [includes] if isinstance(includes, str) else includes:
+    for name in sorted(includes, key=lambda name: not name.endswith(".limits.toml")):
         included = read_config(ROOT / name)
         rows += included["rows"]
         benches |= included["benches"]

@@ -195,3 +195,11 @@ def test_whole_datasheet_names_its_run(loop_run, tmp_path):
     assert "{{" not in text
     assert (tmp_path / datasheet.FV_PNG).stat().st_size > 0
     assert (tmp_path / datasheet.SETTLE_PNG).stat().st_size > 0
+
+
+def test_datasheet_lists_the_locked_rows_before_the_included_sequence_rows():
+    config = datasheet.read_config(ROOT / "signoff" / "monoloop.toml")
+    names = [row["name"] for row in config["rows"]]
+    assert names[0] == "function_tt"
+    assert names.index("disable_pulse") > names.index("model")
+    assert "disable" in config["benches"] and "powerup" in config["benches"]

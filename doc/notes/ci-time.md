@@ -39,6 +39,26 @@ ngspice on this machine is built with KLU, while the decks run with its default 
 
 KLU takes 8 to 12 % off the CPU time with the same waveforms. That is far from the factor of about five that the budget needs. It is not in the decks of this run, because every figure would have to be made again by a whole run before it lands.
 
+## Attempt 5: cheaper steps and shorter runs (kept)
+
+The clean-clone run of 982ed3a did not finish within CI's 120 minutes, so nothing of it landed. We measured each change below on scratch copies (tt unless named, extracted core, 2026-12-25). Pairs of runs ran side by side on the same machine, so their ratio holds where their seconds do not.
+
+| Change | Measured | Kept |
+|---|---|---|
+| KLU on a loop run (0.6 V, 10 us) | 92.2 against 92.5 s | no |
+| KLU on the product top (function deck, 6 us) | 674 against 770 s, clk_out edges within 70 ps | yes, function, disable and power-up decks |
+| step at most 1 ns with KLU (0.6 V, 26.7 us) | 175 against 220 s, cycle scatter 0.068 % against 0.018 % (standard deviation) | no |
+| Gear at 1 ns and at 2 ns with KLU | 242 and 266 s against 220 s | no |
+| device bypass with KLU, loop run | 163 against 222 s, frequency 0.036 % higher, halves 0.032 % apart | no |
+| device bypass with KLU, product top | 537 against 674 s, clk_out edges 9.7 ns early after 6 us | no |
+| clock tree of clkbuf_2 (flow) and the same two roots on clk_pad in every loop bench, in place of clkbuf_8 | 103 against 122 s (0.6 V, 10 us); 28 fewer transistors in each loop bench, 112 fewer in the product top; flow slack 0.690 and 0.171 ns | yes |
+| one long inverter pair for each phase delay (doc/notes/phase-delay-pairs.md) | 182 against 219 s (current bench) | yes |
+| wait after enable by corner: 20 us at slow, 15 us at tt, 12 us at fast | settled within 0.01 % (1 us blocks) by 10 us after enable at tt, by 11 us at fast and 1.0 V, by 9 us at fast and 0 C; halves at fast at most 0.018 % from 12.5 us | yes |
+| window of 28 cycles of Vctrl/(R C_F Vref) in place of 26/(Vctrl 7 MHz) seconds | the same length at slow; halves at most 0.025 % (tt, 0.2 V) and 0.018 % (fast) over 28 cycles | yes |
+| supply stepped from 1.62 to 1.98 V within one run (slow, 0 C) | relocked within 0.005 % 6 us after the step at 0.2 V and 11 us at 1.0 V; shift 0.031 and 0.035 % against 0.026 % from separate runs | no, about 9 % of the supply bench once the waits are by corner |
+
+The wait comes from the corner's supply parameter, because the lock pairs each process corner with its own supply and a deck is told nothing else about its corner. Runs that set their own supply (supply bench) or temperature (tempco bench) keep their corner's wait. The settle and startup runs keep their fixed lengths, since their rows read the whole settling.
+
 ## Lower bound
 
 The locked rows and corners fix how many loop runs a whole run makes, and the loop's own settling and the window halves check fix how long each must be. A whole run makes 142 loop transients from enable: function 3, accuracy 9, linearity 15, mismatch 30, tempco 18, supply 36 (four runs at each of three temperatures at each corner), settle 6, startup 6, current 1, and the model bench's 9 with 9 more for its planted fault. Each simulates 0.5 us before enable, the wait of 15 to 20 us (about 1.6 us of reset hold and 10 loop time constants of up to 2 us) and a window of 26/(Vctrl 7 MHz), 18.6 us at 0.2 V and 3.7 us at 1.0 V. That adds up to about 4,060 us of simulated loop time, with the disable and power-up benches on top.

@@ -18,6 +18,8 @@ The three signed-off corners pair slow transistors with low supply, cold and hig
   After the op-amp's second stage went to 65 uA with Rz of 4.5 um (doc/notes/dump-settling-extracted.md) these crossings were run again for fvc_block and opamp_block alone, with the crossing configuration that `make crossings` writes (`signoff sim build/crossings/crossings.toml fvc_block opamp_block --corner CROSSING`). fvc_sum_settled is now 0.023 mV at ff_1v62_85c, 0.12 mV at ss_rc_low and 0.012 mV at ff_rc_high, all met. opamp_gbw at ff_rc_high is 37.03 MHz, still missed. The table below is from the earlier run and was not regenerated.
 - **ff_rc_high, op-amp GBW.** 37.0 MHz against 40 MHz, because high capacitors raise the Miller capacitor by about 15 % while the fast corner's gm is not higher at the same bias. The GBW term of the accuracy budget grows from 0.23 % to about 0.25 % at 1.0 V. Listed (crossing_opamp_gbw).
 
+After each phase delay became one long inverter pair (doc/notes/phase-delay-pairs.md), fvc_block was run again at every crossing (`signoff sim build/crossings/crossings.toml fvc_block --corner CROSSING`, 2026-12-25) and met every row there. The gap runs from 1.27 ns (ff_rc_high) to 2.14 ns (ss_rc_low), the dump step left on sum is at most 0.134 mV (ss_rc_low), and the dump window is at least 46.9 % (ss_rc_low). The table below holds the earlier chains' figures and was not regenerated.
+
 Every other row holds at every crossing, including the start transient (start_sum_low, -0.08 to -0.11 V) and the buffer edges.
 
 ## Table

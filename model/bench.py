@@ -335,9 +335,12 @@ def main(argv=None):
         blocks = {"opamp": opamp, "tuning": tuning, "replicas": replicas}
         controls = () if args.blocks_only else CONTROLS
 
-        # Block runs go first: a parameter file that fails its check stops the bench
-        # before the three loop transients, which take most of its time.
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        # The loop transients start with the block runs, which they do not need. The
+        # block runs take about 5 minutes and the loop runs about as long, and the bench
+        # is the last long job when signoff plants a fault in the model row.
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs) + len(controls)) as pool:
+            loops = {vctrl: pool.submit(transistor_frequency, folder / f"loop_{make_decks.tag(vctrl)}",
+                                        environment, vctrl) for vctrl in controls}
             jobs = {name: pool.submit(step, folder / name, environment)
                     for name, step in blocks.items()}
             vc_core = core_control(jobs["tuning"].result(), jobs["replicas"].result(),
@@ -353,8 +356,6 @@ def main(argv=None):
             loop.write_parameters(path, parameters)
             print(f"# parameters of {corner} ({source}, plate coupling {plate[1]}) in {path}")
 
-            loops = {vctrl: pool.submit(transistor_frequency, folder / f"loop_{make_decks.tag(vctrl)}",
-                                        environment, vctrl) for vctrl in controls}
             transistors = {vctrl: job.result() for vctrl, job in loops.items()}
 
         # read back, so that the comparison uses exactly what the file holds

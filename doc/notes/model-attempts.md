@@ -26,7 +26,7 @@ The charge deck (model/decks/fvc_charge.sp) is now clocked by the core itself. T
 
 With the core's clock the deck gives 500.07 fC at tt against 500.06 fC in the loop, and the waveforms lie on top of each other (build/work/modelfix/evidence/tt_core_clock_vs_loop.png).
 
-The bench collects the kit cells that its decks use from the decks and their includes, since the pad load now holds two clkbuf_8 cells that the old fixed list lacked (run 0 first stopped there). It also runs the block decks first and the loop transients only after the parameter file has passed its check. The replica deck also took R at 0.6 V instead of 1.0 V, because `reset` undid the `alter` of its source. The replica R was 1/0.6 of the true value, so the temperature sweep's ratio terms were off and the charge deck's operating point came out wrong. The `alter` now follows the `reset`.
+The bench collects the kit cells that its decks use from the decks and their includes, since the pad load now holds two clkbuf_8 cells that the old fixed list lacked (run 0 first stopped there). It also ran the block decks first and the loop transients only after the parameter file had passed its check. Since the clean-clone run of 6aea116, where the bench with the planted C_F fault was the last job of the whole run at 17 minutes, the loop transients start together with the block decks, which they do not need. The replica deck also took R at 0.6 V instead of 1.0 V, because `reset` undid the `alter` of its source. The replica R was 1/0.6 of the true value, so the temperature sweep's ratio terms were off and the charge deck's operating point came out wrong. The `alter` now follows the `reset`.
 
 ## Attempts
 

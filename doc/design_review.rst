@@ -288,7 +288,9 @@ whole circuit with its logic.
      - blocks every landing
      - Clock tree and pad load of clkbuf_2, one long inverter pair for each
        phase delay, waits after enable by corner (20, 15 and 12 us), windows
-       of 28 reference cycles, KLU on the product top. Still over the
-       150 CPU-minute budget.
+       of 28 reference cycles, KLU on the product top: 605 CPU-minutes and
+       115 min on 8 cores (run of 6aea116). The sequence benches' rows were
+       then put first and the model bench's loop runs beside its block runs,
+       to shorten the tail. Still four times the 150 CPU-minute budget.
      - CPU and wall time that .ci/run prints; signoff/pending (ci_cpu_time);
        fvc_block at every corner and crossing for the phase delays

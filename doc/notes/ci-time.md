@@ -97,3 +97,30 @@ The clean-clone run of 2026-12-25 on commit 982ed3a took 155.5 min and 801.5 CPU
 | every block bench together | | 18.5 |
 
 Several benches came within a minute or two of their minutes in that run (tempco at fast 35.9 of 36, supply 23.8 of 24, accuracy 17.0 of 18). The minutes of every loop and sequence bench were raised after it to about twice its slowest corner there.
+
+## Run of commit 6aea116
+
+The clean-clone run of 2026-12-25 on commit 6aea116, the first with attempt 5, ended SIGNOFF PASS on both configurations with every fault caught. It took 115.0 min and 605.4 CPU-minutes on 8 cores, with no other simulation on the machine. That is still four times the budget, and only 5 minutes inside CI's 120-minute limit.
+
+| Bench | Runs (corners or samples) | Wall minutes, summed | Longest run |
+|---|---|---|---|
+| supply | 9 | 101.7 | 13.4 |
+| function | 3 | 91.5 | 35.5 (slow) |
+| mismatch | 30 | 83.5 | 3.2 |
+| tempco | 3 | 50.6 | 19.0 |
+| linearity | 3 | 41.0 | 16.3 |
+| disable | 1 | 36.3 | 36.3 |
+| accuracy | 3 | 25.4 | 9.6 |
+| startup | 3 | 24.6 | 9.9 |
+| settle | 3 | 20.8 | 7.7 |
+| powerup | 1 | 15.4 | 15.4 |
+| model | 3 | about 30 | 10.6 |
+| every block bench together | | 25.8 | |
+
+The wall time is set by the order of the jobs more than by their sum. signoff starts the benches in the order of their rows, the locked rows first, so the disable deck, whose eight runs share one ngspice process, started 61 minutes into the monoloop run and ended at 98 minutes with the machine otherwise idle. The planted faults ran after it for 17 minutes, most of it the model bench again at three corners, whose block decks and loop transients ran one after the other.
+
+The closest window halves in that run were the 0.2 V runs at 1.62 V in the supply bench at the fast and tt corners: 0.047 % at fast and 85 C, 0.044 % at fast and 0 C, 0.036 % at tt and 0 C, against 0.05 %. Those runs take the wait of their corner, whose supply is higher, and the loop is slower at 1.62 V. The supply figure rose from 0.043 to 0.095 % (fast, 0 C) against 0.5 %, part of which is settling left in the 1.62 V windows. Taking the wait from the lower of the corner's supply and the run's own would give those runs 20 us. It was not changed in this session.
+
+## Run of commit af1d77a
+
+The clean-clone run of 2026-12-25 on commit af1d77a has the decks and circuits of 6aea116, with two changes to the order of the work. The sequence benches and their rows moved to signoff/sequence.part.toml, which monoloop.toml includes ahead of the locked limits, and the model bench starts its three loop transients together with its block decks. signoff still started the locked rows' benches first, and the disable deck after them, 52.8 minutes into the monoloop run (61.1 in the run of 6aea116). The planted faults took 527 s (1027 s before). The run ended SIGNOFF PASS on both configurations in 5617 s (93.6 min) and 557.4 CPU-minutes on 8 cores. The budget of 150 CPU-minutes stays unmet (signoff/pending, ci_cpu_time).

@@ -290,7 +290,8 @@ whole circuit with its logic.
        phase delay, waits after enable by corner (20, 15 and 12 us), windows
        of 28 reference cycles, KLU on the product top: 605 CPU-minutes and
        115 min on 8 cores (run of 6aea116). The sequence benches' rows were
-       then put first and the model bench's loop runs beside its block runs,
-       to shorten the tail. Still four times the 150 CPU-minute budget.
+       then put first and the model bench's loop runs beside its block runs:
+       557 CPU-minutes and 94 min (run of af1d77a). Still nearly four times
+       the 150 CPU-minute budget.
      - CPU and wall time that .ci/run prints; signoff/pending (ci_cpu_time);
        fvc_block at every corner and crossing for the phase delays

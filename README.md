@@ -110,6 +110,6 @@ Corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitor
 - model/ holds the loop model and its command bench.
 - layout/core.py draws the fvc and opamp cells.
 - benches/ holds the ngspice decks and the Python that turns their waveforms into figures (measure.py, post.py). The loop decks are written by make_decks.py.
-- signoff/ holds the two configurations, the locked limits and the pending list.
+- signoff/ holds the two configurations, the locked limits and the pending list. signoff/sequence.part.toml holds the disable and power-up benches and rows, which signoff/monoloop.toml includes ahead of the locked limits so that the disable deck starts earlier. `make test` skips it as a configuration of its own.
 - tests/ holds the pytest tests, and tests/faults/ the planted faults.
 - doc/ holds the design review (design_review.rst) and design notes (notes/).

@@ -316,12 +316,8 @@ def disable_run(waves, vdd):
     if not high_pct:
         raise MeasureError("no clk_out pulse at or after the fall of en")
 
-    # phase within the clk_pad cycle that holds the fall, which is still speeding up
     pad_rises = rising_edges(time, waves["v(xdut.clk_pad)"], half)
-    before, after = pad_rises[pad_rises <= en_fall], pad_rises[pad_rises > en_fall]
-    if before.size == 0 or after.size == 0:
-        raise MeasureError("en fell outside the clk_pad cycles")
-    phase = (en_fall - before.max()) / (after.min() - before.max())
+    phase = cycle_phase(pad_rises, en_fall)
 
     run_falls = falling_edges(time, waves["v(xdut.run)"], half)
     run_falls = run_falls[run_falls > en_fall]
@@ -338,6 +334,29 @@ def disable_run(waves, vdd):
             "low_pct": low_pct,
             "run_fall": float(run_falls[0]) if len(run_falls) else None,
             "stopped": bool(run_fell and ended_low)}
+
+
+def cycle_phase(pad_rises, at):
+    """Phase of a time within the clk_pad cycle that holds it, which is still speeding up."""
+    pad_rises = np.asarray(pad_rises, dtype=float)
+    before, after = pad_rises[pad_rises <= at], pad_rises[pad_rises > at]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"{at:.5e} s is outside the clk_pad cycles")
+    return float((at - before.max()) / (after.min() - before.max()))
+
+
+def planned_phases(waves, vdd, planned, own, en_fall, slack=2e-9):
+    """Phases of every planned fall of en, on the clk_pad of the run that fell at own.
+
+    The runs are the same circuit up to their own fall, so one run's clk_pad shows
+    where each planned fall lands. Each planned time is moved by the delay from
+    the run's own planned fall to its measured en_fall, which must be within slack.
+    """
+    delay = en_fall - own
+    if abs(delay) >= slack:
+        raise MeasureError(f"en fell {delay * 1e9:.3f} ns after its planned time")
+    pad_rises = rising_edges(waves["time"], waves["v(xdut.clk_pad)"], vdd / 2)
+    return [cycle_phase(pad_rises, at + delay) for at in planned]
 
 
 def largest_phase_gap(phases):

@@ -152,27 +152,25 @@ def startup(folder, runs):
 
 
 def disable(folder, runs):
-    """Shortest clk_out pulse and pulse count after en falls at eight phases of clk_pad."""
-    need(runs, 8, "disable")
-    results = []
-    for run in runs:
-        waves = measure.read_waves(Path(folder) / f"wave_{run['tag']}.txt")
-        result = measure.disable_run(waves, run["vdd"])
-        results.append(result)
-        print(f"# {run['tag']}: phase {result['phase']:.3f}, {result['pulses']} pulses, "
-              f"high {min(result['high_pct']):.1f} %, stopped {int(result['stopped'])}")
-    high = [value for result in results for value in result["high_pct"]]
-    low = [value for result in results for value in result["low_pct"]]
-    if not low:
-        raise MeasureError("no clk_out low gap after any fall of en")
-    counts = [result["pulses"] for result in results]
-    return {"min_pulse_pct": min(high),
-            "min_gap_pct": min(low),
-            "pulses_min": min(counts),
-            "pulses_max": max(counts),
-            "stopped": int(all(result["stopped"] for result in results)),
-            "phase_gap_pct": measure.largest_phase_gap(
-                [result["phase"] for result in results]) * 100}
+    """clk_out pulses after en falls at one of eight phases of clk_pad, and the phases of all eight."""
+    need(runs, 1, "disable")
+    run = runs[0]
+    waves = measure.read_waves(Path(folder) / f"wave_{run['tag']}.txt")
+    result = measure.disable_run(waves, run["vdd"])
+    if len(result["low_pct"]) == 0:
+        raise MeasureError("no clk_out low gap after the fall of en")
+    planned = [run["first_fall"] + k * run["fall_step"] for k in range(round(run["phases"]))]
+    phases = measure.planned_phases(waves, run["vdd"], planned, run["en_fall"], result["en_fall"])
+    print(f"# {run['tag']}: phase {result['phase']:.3f}, {result['pulses']} pulses, "
+          f"high {min(result['high_pct']):.1f} %, low {min(result['low_pct']):.1f} %, "
+          f"stopped {int(result['stopped'])}")
+    print("# planned phases " + " ".join(f"{phase:.3f}" for phase in phases))
+    return {"min_pulse_pct": min(result["high_pct"]),
+            "min_gap_pct": min(result["low_pct"]),
+            "pulses_min": result["pulses"],
+            "pulses_max": result["pulses"],
+            "stopped": int(result["stopped"]),
+            "phase_gap_pct": measure.largest_phase_gap(phases) * 100}
 
 
 def powerup(folder, runs):

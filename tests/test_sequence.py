@@ -108,6 +108,28 @@ def test_phase_gap():
         measure.largest_phase_gap([])
 
 
+def test_planned_phases_on_one_clock():
+    waves = disable_waves()
+    planned = [3.03e-6 + k * PERIOD / 8 for k in range(8)]
+    phases = measure.planned_phases(waves, VDD, planned, planned[0], 3.03e-6)
+    assert phases == pytest.approx([(0.3 + k / 8) % 1 for k in range(8)], abs=0.01)
+    assert measure.largest_phase_gap(phases) == pytest.approx(0.125, abs=0.01)
+
+
+def test_planned_phases_follow_the_delay_of_en():
+    waves = disable_waves()
+    phases = measure.planned_phases(waves, VDD, [3.029e-6, 3.079e-6], 3.029e-6, 3.03e-6)
+    assert phases == pytest.approx([0.3, 0.8], abs=0.01)
+
+
+def test_planned_phases_refuse_a_fall_off_the_clock():
+    waves = disable_waves()
+    with pytest.raises(MeasureError):
+        measure.planned_phases(waves, VDD, [3.03e-6, 3.5e-6], 3.03e-6, 3.03e-6)
+    with pytest.raises(MeasureError):
+        measure.planned_phases(waves, VDD, [3.0e-6], 3.0e-6, 3.03e-6)
+
+
 # FILES
 
 def write_waves(path, waves):
@@ -118,18 +140,32 @@ def write_waves(path, waves):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def test_disable_figures_from_files(tmp_path, capsys):
-    lines = []
+def disable_folder(folder, k, first_fall=3.03e-6):
+    """A run folder as the deck writes it, en falling at the k-th of eight planned times."""
+    folder.mkdir()
+    fall = first_fall + k * PERIOD / 8
+    write_waves(folder / f"wave_p{k}.txt", disable_waves(en_fall=fall))
+    (folder / "runs.txt").write_text(
+        f"tag=p{k} vdd={VDD} enable=5e-07 en_fall={fall} "
+        f"first_fall={first_fall} fall_step={PERIOD / 8} phases=8\n")
+    return measure.read_runs(folder / "runs.txt")
+
+
+def test_disable_figures_from_files(tmp_path):
     for k in range(8):
-        fall = 3.03e-6 + k * PERIOD / 8
-        write_waves(tmp_path / f"wave_p{k}.txt", disable_waves(en_fall=fall))
-        lines.append(f"tag=p{k} vdd={VDD} enable=5e-07 en_fall={fall}")
-    (tmp_path / "runs.txt").write_text("\n".join(lines) + "\n")
-    figures = post.disable(tmp_path, measure.read_runs(tmp_path / "runs.txt"))
-    assert figures["pulses_min"] == figures["pulses_max"] == 3
-    assert figures["stopped"] == 1
-    assert figures["min_pulse_pct"] == pytest.approx(100, abs=1)
-    assert figures["phase_gap_pct"] == pytest.approx(12.5, abs=1)
+        folder = tmp_path / f"p{k}"
+        figures = post.disable(folder, disable_folder(folder, k))
+        assert figures["pulses_min"] == figures["pulses_max"] == 3
+        assert figures["stopped"] == 1
+        assert figures["min_pulse_pct"] == pytest.approx(100, abs=1)
+        assert figures["min_gap_pct"] == pytest.approx(100, abs=1)
+        assert figures["phase_gap_pct"] == pytest.approx(12.5, abs=1)
+
+
+def test_disable_takes_one_run_a_folder(tmp_path):
+    runs = disable_folder(tmp_path / "p0", 0)
+    with pytest.raises(MeasureError):
+        post.disable(tmp_path / "p0", runs + runs)
 
 
 def test_missing_wave_fails(tmp_path):

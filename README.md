@@ -81,7 +81,7 @@ The decks with the product top (function, disable, power-up) run at reltol 1e-4 
 
 ## Commands
 
-`make demo` simulates the whole loop at the typical corner from enable at 0.6 V control, prints the frequency and its error against Vctrl/(R·C·Vref), and writes a plot of cycle frequency against time to build/demo/frequency.png. `make demo VCTRL=0.2` picks another control voltage in the 0.2 to 1.0 V range. It takes about two minutes.
+`make demo` simulates the analog loop on transistors from enable, at the typical corner with 0.6 V control. It runs monoloop_analog with the clk_pad load, as the accuracy bench does, with every block from its schematic and without the control logic and the POR. It prints the frequency and its error against Vctrl/(R·C·Vref), and writes a plot of cycle frequency against time to build/demo/frequency.png. `make demo VCTRL=0.2` picks another control voltage in the 0.2 to 1.0 V range. It takes under two minutes of one core (110 s at 0.6 V and 96 s at 0.2 V).
 
 `make test` runs the tests: pytest on the project's measurement code, then `signoff run` on each configuration in signoff/. CI (`.ci/run`) installs what the tests use and calls `make test`.
 

@@ -1,11 +1,12 @@
 monoloop supply current at 1.0 V control
 * Written by benches/make_decks.py, do not edit.
 
-* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
-* 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
-* left 0.46 % of scatter, which the ringing figure would read as ringing. The
-* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter.
-.option reltol=3e-4
+* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 %. 1e-3 left
+* 0.46 % of numerical cycle-to-cycle scatter, which the ringing figure would read
+* as ringing.
+* trtol 3 scatters single periods about half as much as the default, so that a
+* window of 22 cycles passes the halves check.
+.option reltol=3e-4 trtol=3
 
 .include benches/sources.inc
 .include benches/replica.inc
@@ -21,12 +22,18 @@ Vcorner corner_supply 0 {vdd}
 Xdut vdd 0 run vctrl vref ibias vref clock monoloop_analog
 Xload vddb 0 clock pad_load
 
+* Lock preset: run high from the operating point, vc on the reference level, and a
+* source for the charge that moves vc to the lock (control section)
+.param run_start=1
+.ic v(xdut.vc)=1.0 v(xdut.sum)=0 v(xdut.src_a)=0.3 v(xdut.src_b)=0.9
+Iinj 0 xdut.sum dc 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clock) v(vdd) v(tsense) v(corner_supply) i(Vdd) i(Vref) i(Vctrl)
-let enable = 0.5e-6
+save v(clock) v(vdd) v(tsense) v(corner_supply) v(xdut.vc) i(Vdd) i(Vref) i(Vctrl)
+let enable = 0
 set tags = ( v1p0 )
 let controls = vector(2)
 let controls[0] = 1.0
@@ -54,19 +61,100 @@ while k < 1
   set r_text = $&r_ohm
   set vdd_text = $&v(vdd)
   set temp_text = $&v(tsense)
-  set wait_text = 1.2e-05
-  if v(corner_supply) < 1.89
-    set wait_text = 1.5e-05
-  end
-  if v(corner_supply) < 1.71
-    set wait_text = 2e-05
-  end
+
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
-  let tstop = enable + $wait_text + 28 * $r_text * $c_text / vc
+  stop when time > 3e-07
+  tran 0.5n 0.0002
+  delete all
+  let half = $vdd_text / 2
+  let cfv = $c_text * 1.0
+  let tprev = 0
+  let kv = 0
+  let tau = 0
+  let step = 1
+  let have = 0
+  let points = 0
+  let edges = 0
+  let quiet = 0
+  let inject_end = 0
+  let done = 0
+  let fa = 0
+  let va = 0
+  let ma = 0
+  while done = 0
+    stop when v(clock) < $&half
+    resume
+    delete all
+    stop when v(clock) > $&half
+    resume
+    delete all
+    let n = length(time)
+    let t0 = time[n-2]
+    let t1 = time[n-1]
+    let y0 = v(clock)[n-2]
+    let y1 = v(clock)[n-1]
+    let edge = t0 + (half - y0) / (y1 - y0) * (t1 - t0)
+    if tprev > 0
+      if edge > quiet
+        meas tran vc_cycle avg v(xdut.vc) from=$&tprev to=$&edge
+        let f_cycle = 1 / (edge - tprev)
+        let middle = (edge + tprev) / 2
+        if have = 0
+          let fa = f_cycle
+          let va = vc_cycle
+          let ma = middle
+          let have = 1
+        else
+          if points = 0
+            let kv = (f_cycle - fa) / (vc_cycle - va)
+            if kv > -1e6
+              let kv = -20e6
+            end
+            let tau = 1.2e-11 / (abs(kv) * cfv)
+          end
+          let drift = (vc_cycle - va) / (middle - ma)
+          let target = (va + vc_cycle) / 2 + tau * drift
+          let delta = target - vc_cycle - drift * (edge - middle)
+          let step = abs(delta * kv * (edge - tprev))
+          let points = points + 1
+          let have = 0
+          if step < 0.001
+            let done = 1
+          end
+          if points >= 6
+            let done = 1
+          end
+          let charge = - 1.2e-11 * delta / 2e-08
+          alter iinj dc = $&charge
+          let inject_end = edge + 2e-08
+          stop when time > $&inject_end
+          resume
+          delete all
+          alter iinj dc = 0
+          let quiet = inject_end + 6e-07
+        end
+      end
+    end
+    let tprev = edge
+    let edges = edges + 1
+    if edges >= 400
+      let done = 1
+    end
+  end
+  let wait = tau * ln(0.25 * step / 5e-05)
+  if wait < 2 * tau
+    let wait = 2 * tau
+  end
+  let start = inject_end + wait
+  let tstop = start + 22 * $r_text * $c_text / vc
+  set wait_text = $&start
   set tstop_text = $&tstop
-  tran 0.5n $tstop_text
+  set preset_text = " points=$&points step=$&step tau=$&tau"
+  stop when time > $&tstop
+  resume
+  delete all
   let from = enable + $wait_text
   meas tran i_vdd avg i(Vdd) from=$&from to=$tstop_text
   meas tran i_vref avg i(Vref) from=$&from to=$tstop_text
@@ -76,7 +164,7 @@ while k < 1
   let position = k + 1
   set tag = $tags[$&position]
   wrdata wave_{$tag}.txt v(clock)
-  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable wait=$wait_text" >> runs.txt
+  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable wait=$wait_text$preset_text" >> runs.txt
   destroy all
   let k = k + 1
 end

@@ -1,14 +1,14 @@
 monoloop whole circuit from enable at 0.6 V control
 * Written by benches/make_decks.py, do not edit.
 
-* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
-* 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
-* left 0.46 % of scatter, which the ringing figure would read as ringing. The
-* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter.
-* The product top carries the logic's kit cells and keeps reltol at 1e-4. At 3e-4
-* the count's flip-flops took wrong states at the steep clk_pad edge at fast
-* (doc/notes/function-fast-count.md).
-.option reltol=1e-4
+* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 %. 1e-3 left
+* 0.46 % of numerical cycle-to-cycle scatter, which the ringing figure would read
+* as ringing.
+* The product top carries the logic's kit cells and keeps reltol at 1e-4 with the
+* default trtol. The kit cells' nodes hold a few fC, so at 3e-4 one step could span
+* the clock tree and the count's flip-flops took wrong states at fast
+* (doc/notes/function-fast-count.md, doc/notes/pad-edge-count.md).
+.option reltol=1e-4 trtol=7
 
 * KLU solves the product top's matrix in about 12 % less time than the default
 * sparse solver, with clk_out edges within 70 ps over 6 us (function deck, tt).

@@ -8,19 +8,65 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 # WINDOWS
-# Every run starts from enable with vc_init on vref, as in the product, and counts after a
-# wait: the reset hold lasts about 1.6 us, and settling to the 0.05 % of the window halves
-# check takes 10 tau of the corner after it (tau about 1.8 us at slow, 1.3 us at tt and
-# 1.0 us at fast). The lock gives each process corner its own supply, so the deck picks the
-# wait from the corner's supply parameter, never from a supply that a run sets itself.
-# The window is 28 cycles of the reference frequency Vctrl/(R C_F Vref), with R and C_F
-# from the run's own replicas. 22 cycles failed the halves check at slow, where single
-# cycles scatter by 0.1 % and the halves hold only 10 cycles each.
+# Runs that read a settled frequency start near lock (PRESET below) and count after a wait
+# that the deck works out from the loop itself. Runs that read the start from enable
+# (function, settle, startup) begin with the product's own start, vc_init on vref, and
+# count after a wait: the reset hold lasts about 1.6 us, and settling to the 0.05 % of
+# the window halves check takes 10 tau of the corner after it (tau about 1.8 us at slow,
+# 1.3 us at tt and 1.0 us at fast). The lock gives each process corner its own supply,
+# so the deck picks that wait from the corner's supply parameter.
+# The window is 22 cycles of the reference frequency Vctrl/(R C_F Vref), with R and C_F
+# from the run's own replicas, which holds at least 21 whole cycles. The runs that count
+# such a window use trtol 3 at a step of at most 0.5 ns, which leaves under half the
+# single-period scatter of the default trtol (0.017 against 0.044 % at slow and 1.0 V) for
+# about 25 % more CPU a microsecond, so 22 cycles pass the halves check where 22 failed
+# before at slow. A step of 1 ns scattered single periods by 0.09 % near 8 MHz
+# (doc/notes/ci-time.md). The settle and startup runs read the whole start over a 10 us
+# window and keep the default trtol.
 WAIT_BY_CORNER = ((1.71, 20e-6), (1.89, 15e-6), (None, 12e-6))  # corner supply below, wait
-WINDOW = "28 * $r_text * $c_text / vc"
+WINDOW_CYCLES = 22
 SETTLE_STOP = 27e-6      # settling within 1 % takes 12 us at slow, then a 10 us window
 STARTUP_STOP = 30e-6
 FINAL_WINDOW = 10e-6     # the settling measure's final window
+STEP = "0.5n"
+LOOP_TOLERANCE = """\
+* trtol 3 scatters single periods about half as much as the default, so that a
+* window of 22 cycles passes the halves check.
+.option reltol=3e-4 trtol=3
+"""
+START_TOLERANCE = """\
+* The start is read over a 10 us window, with the default trtol.
+.option reltol=3e-4 trtol=7
+"""
+
+# The product top keeps the step and window that its count was checked with.
+PRODUCT_STEP = "0.5n"
+PRODUCT_WINDOW_CYCLES = 28
+
+# PRESET
+# A steady-state run starts with run high from the operating point, vc on the reference
+# level and the summing node at its virtual ground. The deck then steps the transient from
+# one rising clock edge to the next. From the first cycles it takes Kv, and at each point
+# (two cycles, once the tails' gate line has settled after the last step) it estimates the
+# loop's own lock from the drift of the cycle-averaged vc, vc_lock = vc + tau dvc/dt with
+# tau = C_int/(|Kv| C_F Vref), and moves vc there by a 20 ns charge into the summing node.
+# The injection always starts on a rising clock edge, so the sawtooth of vc keeps its
+# phase. Once a point predicts a step under PRESET_DONE, that step is made as well, and
+# the window starts after the time the loop needs to shrink the part of it that may be
+# left (PRESET_KEPT) to PRESET_LEFT, and at least two tau.
+# The target is the loop's lock, not the law, because a mismatch sample can lock 1 %
+# away from it. An error in C_INT, a design value, only costs one more point.
+C_INT = 12e-12           # the fvc's integrating capacitor
+PRESET_VC = 1.0          # the reference level, on which the product ties vc_init
+PRESET_FIRST = 0.3e-6    # start transient before the first counted edge
+PRESET_INJECT = 20e-9
+PRESET_QUIET = 0.6e-6    # three time constants of the tails' gate line filter
+PRESET_DONE = 1e-3       # predicted step, as a share of the frequency
+PRESET_KEPT = 0.25       # share of the last step that the estimate may miss
+PRESET_LEFT = 5e-5       # share of the frequency left at the window, a tenth of the halves check
+PRESET_POINTS = 6        # estimates at most
+PRESET_EDGES = 400       # rising edges at most before the window
+PRESET_CEILING = 200e-6  # transient length that no run reaches
 
 
 def tag(vctrl, suffix=""):
@@ -36,22 +82,27 @@ BENCHES = {
         "runs": [("v0p6", 0.6, None, None, None)],
     },
     "accuracy": {
+        "preset": True,
         "title": "monoloop accuracy against f = Vctrl/(R C Vref) at 0.2, 0.6 and 1.0 V",
         "runs": [(tag(v), v, None, None, None) for v in (0.2, 0.6, 1.0)],
     },
     "linearity": {
+        "preset": True,
         "title": "monoloop frequency at five control points for the best-fit line",
         "runs": [(tag(v), v, None, None, None) for v in (0.2, 0.4, 0.6, 0.8, 1.0)],
     },
     "mismatch": {
+        "preset": True,
         "title": "monoloop frequency at 0.6 V control for one mismatch sample",
         "runs": [("v0p6", 0.6, None, None, None)],
     },
     "tempco": {
+        "preset": True,
         "title": "monoloop f R C at 0, 27 and 85 C, 0.2 and 1.0 V control",
         "runs": [(tag(v, f"_t{t}"), v, None, t, None) for v in (0.2, 1.0) for t in (0, 27, 85)],
     },
     "supply": {
+        "preset": True,
         "title": "monoloop frequency at 1.62 and 1.98 V supply, 0.2 and 1.0 V control",
         "runs": [(tag(v, f"_s{s:.2f}".replace(".", "p")), v, s, None, None)
                  for v in (0.2, 1.0) for s in (1.62, 1.98)],
@@ -71,6 +122,7 @@ BENCHES = {
                  ("init_vdd", 0.6, None, None, "vdd")],
     },
     "current": {
+        "preset": True,
         "title": "monoloop supply current at 1.0 V control",
         "current": True,
         "runs": [("v1p0", 1.0, None, None, None)],
@@ -80,12 +132,10 @@ BENCHES = {
 HEADER = """\
 {title}
 
-* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
-* 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
-* left 0.46 % of scatter, which the ringing figure would read as ringing. The
-* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter.
-.option reltol=3e-4
-
+* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 %. 1e-3 left
+* 0.46 % of numerical cycle-to-cycle scatter, which the ringing figure would read
+* as ringing.
+{tolerance}
 .include benches/sources.inc
 .include benches/replica.inc
 .include benches/pad_load.inc
@@ -102,6 +152,14 @@ TOP_ANALOG = """\
 Xdut vdd 0 run vctrl vref ibias vref clock monoloop_analog
 Xload vddb 0 clock pad_load
 """
+
+TOP_PRESET = """\
+* Lock preset: run high from the operating point, vc on the reference level, and a
+* source for the charge that moves vc to the lock (control section)
+.param run_start=1
+.ic v(xdut.vc)={vc} v(xdut.sum)=0 v(xdut.src_a)=0.3 v(xdut.src_b)=0.9
+Iinj 0 xdut.sum dc 0
+""".format(vc=PRESET_VC)
 
 TOP_INIT = """\
 * vc_init from 1 kohm, at a share of the supply
@@ -120,10 +178,11 @@ KLU = """\
 """
 
 PRODUCT_TOLERANCE = """\
-* The product top carries the logic's kit cells and keeps reltol at 1e-4. At 3e-4
-* the count's flip-flops took wrong states at the steep clk_pad edge at fast
-* (doc/notes/function-fast-count.md).
-.option reltol=1e-4
+* The product top carries the logic's kit cells and keeps reltol at 1e-4 with the
+* default trtol. The kit cells' nodes hold a few fC, so at 3e-4 one step could span
+* the clock tree and the count's flip-flops took wrong states at fast
+* (doc/notes/function-fast-count.md, doc/notes/pad-edge-count.md).
+.option reltol=1e-4 trtol=7
 
 """ + KLU
 
@@ -143,7 +202,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clock) v(vdd) v(tsense) v(corner_supply){saves}
-let enable = 0.5e-6
+let enable = {enable}
 {tables}
 let k = 0
 while k < {count}
@@ -169,20 +228,117 @@ while k < {count}
   ac lin 1 1meg 1meg
   let c_f = imag(-i(vcrep)) / (2*pi*1e6)
   set c_text = $&c_f
-  let tstop = {stop}
-  set tstop_text = $&tstop
-  tran 0.5n $tstop_text
+{transient}
 {measure}\
   let position = k + 1
   set tag = $tags[$&position]
   wrdata wave_{{$tag}}.txt v(clock)
-  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable wait=$wait_text" >> runs.txt
+  echo "tag=$tag vctrl=$&vc vdd=$vdd_text temp=$temp_text r_ohm=$r_text c_f=$c_text enable=$&enable wait=$wait_text{record}" >> runs.txt
   destroy all
   let k = k + 1
 end
 .endc
 .end
 """
+
+FROM_ENABLE = """\
+  let tstop = {stop}
+  set tstop_text = $&tstop
+  tran {step} $tstop_text"""
+
+# Vectors made here belong to the stopped transient's plot, which destroy all removes
+# at the end of the run.
+LOCK_PRESET = """\
+  stop when time > {first:g}
+  tran {step} {ceiling:g}
+  delete all
+  let half = $vdd_text / 2
+  let cfv = $c_text * 1.0
+  let tprev = 0
+  let kv = 0
+  let tau = 0
+  let step = 1
+  let have = 0
+  let points = 0
+  let edges = 0
+  let quiet = 0
+  let inject_end = 0
+  let done = 0
+  let fa = 0
+  let va = 0
+  let ma = 0
+  while done = 0
+    stop when v(clock) < $&half
+    resume
+    delete all
+    stop when v(clock) > $&half
+    resume
+    delete all
+    let n = length(time)
+    let t0 = time[n-2]
+    let t1 = time[n-1]
+    let y0 = v(clock)[n-2]
+    let y1 = v(clock)[n-1]
+    let edge = t0 + (half - y0) / (y1 - y0) * (t1 - t0)
+    if tprev > 0
+      if edge > quiet
+        meas tran vc_cycle avg v(xdut.vc) from=$&tprev to=$&edge
+        let f_cycle = 1 / (edge - tprev)
+        let middle = (edge + tprev) / 2
+        if have = 0
+          let fa = f_cycle
+          let va = vc_cycle
+          let ma = middle
+          let have = 1
+        else
+          if points = 0
+            let kv = (f_cycle - fa) / (vc_cycle - va)
+            if kv > -1e6
+              let kv = -20e6
+            end
+            let tau = {c_int:g} / (abs(kv) * cfv)
+          end
+          let drift = (vc_cycle - va) / (middle - ma)
+          let target = (va + vc_cycle) / 2 + tau * drift
+          let delta = target - vc_cycle - drift * (edge - middle)
+          let step = abs(delta * kv * (edge - tprev))
+          let points = points + 1
+          let have = 0
+          if step < {done:g}
+            let done = 1
+          end
+          if points >= {points:g}
+            let done = 1
+          end
+          let charge = - {c_int:g} * delta / {inject:g}
+          alter iinj dc = $&charge
+          let inject_end = edge + {inject:g}
+          stop when time > $&inject_end
+          resume
+          delete all
+          alter iinj dc = 0
+          let quiet = inject_end + {quiet:g}
+        end
+      end
+    end
+    let tprev = edge
+    let edges = edges + 1
+    if edges >= {edges:g}
+      let done = 1
+    end
+  end
+  let wait = tau * ln({kept:g} * step / {left:g})
+  if wait < 2 * tau
+    let wait = 2 * tau
+  end
+  let start = inject_end + wait
+  let tstop = start + {cycles} * $r_text * $c_text / vc
+  set wait_text = $&start
+  set tstop_text = $&tstop
+  set preset_text = " points=$&points step=$&step tau=$&tau"
+  stop when time > $&tstop
+  resume
+  delete all"""
 
 INIT = """\
   let share = inits[k]
@@ -230,21 +386,39 @@ def deck(name, spec):
         shares = {"vss": 0, "vdd": 1}
         tables.append(vector("inits", [shares[run[4]] for run in runs]))
     product = spec.get("top") == "monoloop"
-    text = HEADER.format(title=spec["title"]) + "\n"
-    if product:
-        if ".option reltol=3e-4\n" not in text:
-            raise SystemExit("make_decks.py: the loop header has no reltol line for the product top to replace")
-        text = text.replace(".option reltol=3e-4\n", PRODUCT_TOLERANCE)
+    preset = spec.get("preset", False)
+    if preset and (product or moves_init or "stop" in spec):
+        raise SystemExit(f"make_decks.py: {name} cannot start near lock and from enable at once")
+    tolerance = PRODUCT_TOLERANCE if product else START_TOLERANCE if "stop" in spec else LOOP_TOLERANCE
+    text = HEADER.format(title=spec["title"], tolerance=tolerance) + "\n"
     text += TOP_PRODUCT if product else TOP_INIT if moves_init else TOP_ANALOG
-    stop = spec.get("stop")
+    if preset:
+        text += "\n" + TOP_PRESET
+    step = PRODUCT_STEP if product else STEP
+    if preset:
+        transient = LOCK_PRESET.format(
+            first=PRESET_FIRST, step=step, ceiling=PRESET_CEILING, c_int=C_INT, done=PRESET_DONE,
+            points=PRESET_POINTS, inject=PRESET_INJECT, quiet=PRESET_QUIET, edges=PRESET_EDGES,
+            left=PRESET_LEFT, kept=PRESET_KEPT, cycles=WINDOW_CYCLES)
+    else:
+        stop = spec.get("stop")
+        cycles = PRODUCT_WINDOW_CYCLES if product else WINDOW_CYCLES
+        transient = FROM_ENABLE.format(
+            step=step,
+            stop=f"enable + {stop:g}" if stop else f"enable + $wait_text + {cycles} * $r_text * $c_text / vc")
+    saves = " v(xdut.vc)" if preset else ""
+    if spec.get("current"):
+        saves += " i(Vdd) i(Vref) i(Vctrl)"
     text += "\n" + CONTROL.format(
-        saves=" i(Vdd) i(Vref) i(Vctrl)" if spec.get("current") else "",
-        wait=wait_lines(spec),
+        saves=saves,
+        enable=0 if preset else "0.5e-6",
         tables="\n".join(tables),
+        wait="" if preset else wait_lines(spec),
         count=len(runs),
         init=INIT.rstrip("\n") if moves_init else "",
-        stop=f"enable + {stop:g}" if stop else f"enable + $wait_text + {WINDOW}",
+        transient=transient,
         measure=CURRENT if spec.get("current") else "",
+        record="$preset_text" if preset else "",
     )
     return text
 

@@ -1,11 +1,11 @@
 monoloop settling from enable at 0.2 and 1.0 V control
 * Written by benches/make_decks.py, do not edit.
 
-* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 % and left
-* 0.07 % of numerical cycle-to-cycle scatter, in about 60 % of the time. 1e-3
-* left 0.46 % of scatter, which the ringing figure would read as ringing. The
-* time step stays at 0.5 ns: 2 ns left 1.3 % of scatter.
-.option reltol=3e-4
+* Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 %. 1e-3 left
+* 0.46 % of numerical cycle-to-cycle scatter, which the ringing figure would read
+* as ringing.
+* The start is read over a 10 us window, with the default trtol.
+.option reltol=3e-4 trtol=7
 
 .include benches/sources.inc
 .include benches/replica.inc

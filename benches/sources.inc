@@ -19,6 +19,7 @@ Rref ref_src vref 1k
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 
-* enable with a 1 ns edge through a kit buffer
-Ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vsup})
+* enable with a 1 ns edge through a kit buffer, or high from the operating point
+.param run_start=0
+Ven en_src 0 pwl(0 {run_start*vsup} {enable_at} {run_start*vsup} {enable_at+1n} {vsup})
 Xen en_src 0 0 vddb vddb run sky130_fd_sc_hd__buf_2

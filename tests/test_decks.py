@@ -43,12 +43,47 @@ def test_each_locked_corner_gets_its_own_wait_and_slow_the_longest():
     assert wait_at(1.62) > wait_at(1.8) > wait_at(1.98)
 
 
-def test_loop_decks_read_the_corner_from_its_supply_parameter():
-    text = make_decks.deck("accuracy", make_decks.BENCHES["accuracy"])
+def test_runs_from_enable_read_the_corner_from_its_supply_parameter():
+    text = make_decks.deck("function", make_decks.BENCHES["function"])
     assert "Vcorner corner_supply 0 {vdd}" in text
     assert "v(corner_supply) < 1.71" in text and "set wait_text = 2e-05" in text
+    # the wait is chosen in the operating point's plot, where the supply is a DC value
+    assert text.index("v(corner_supply) < 1.71") < text.index("ac lin")
     settle = make_decks.deck("settle", make_decks.BENCHES["settle"])
     assert "corner_supply) <" not in settle
+
+
+def test_only_steady_state_runs_start_near_lock():
+    preset = {name for name, spec in make_decks.BENCHES.items() if spec.get("preset")}
+    assert preset == {"accuracy", "linearity", "mismatch", "tempco", "supply", "current"}
+    for name, spec in make_decks.BENCHES.items():
+        text = make_decks.deck(name, spec)
+        assert (".param run_start=1" in text) == (name in preset), name
+        assert ("alter iinj" in text) == (name in preset), name
+        assert ("corner_supply) <" in text) == (name == "function"), name
+
+
+def test_preset_reaches_the_nets_of_the_analog_top():
+    nets = set()
+    for line in (ROOT / "circuits" / "monoloop_analog.spice").read_text().splitlines():
+        if line.startswith("X"):
+            nets.update(line.split()[1:-1])
+    text = make_decks.deck("accuracy", make_decks.BENCHES["accuracy"])
+    ic = next(line for line in text.splitlines() if line.startswith(".ic "))
+    named = [word.split("(")[1].split(")")[0] for word in ic.split()[1:]]
+    assert named == ["xdut.vc", "xdut.sum", "xdut.src_a", "xdut.src_b"]
+    assert {name.split(".", 1)[1] for name in named} <= nets
+    assert "Iinj 0 xdut.sum dc 0" in text
+
+
+def test_window_holds_the_counted_cycles_and_the_preset_leaves_little():
+    import measure
+    # a window of N reference cycles holds at least N - 1 whole cycles
+    assert make_decks.WINDOW_CYCLES - 1 > 20
+    halves = measure.window_frequency.__defaults__[1] / 100
+    assert make_decks.PRESET_LEFT <= halves / 10
+    assert make_decks.PRESET_DONE < 0.01
+    assert make_decks.PRESET_POINTS * 40 < make_decks.PRESET_EDGES
 
 
 def test_pad_load_holds_the_roots_of_the_routed_clock_tree():

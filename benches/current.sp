@@ -70,10 +70,13 @@ while k < 1
   delete all
   let half = $vdd_text / 2
   let cfv = $c_text * 1.0
+  let group = floor(3e-07 * vc / ($r_text * $c_text)) + 1
   let tprev = 0
   let kv = 0
   let tau = 0
   let step = 1
+  let count = 0
+  let first = 0
   let have = 0
   let points = 0
   let edges = 0
@@ -98,43 +101,53 @@ while k < 1
     let edge = t0 + (half - y0) / (y1 - y0) * (t1 - t0)
     if tprev > 0
       if edge > quiet
-        meas tran vc_cycle avg v(xdut.vc) from=$&tprev to=$&edge
-        let f_cycle = 1 / (edge - tprev)
-        let middle = (edge + tprev) / 2
-        if have = 0
-          let fa = f_cycle
-          let va = vc_cycle
-          let ma = middle
-          let have = 1
-        else
-          if points = 0
-            let kv = (f_cycle - fa) / (vc_cycle - va)
-            if kv > -1e6
-              let kv = -20e6
-            end
-            let tau = 1.2e-11 / (abs(kv) * cfv)
-          end
-          let drift = (vc_cycle - va) / (middle - ma)
-          let target = (va + vc_cycle) / 2 + tau * drift
-          let delta = target - vc_cycle - drift * (edge - middle)
-          let step = abs(delta * kv * (edge - tprev))
-          let points = points + 1
-          let have = 0
-          if step < 0.001
-            let done = 1
-          end
-          if points >= 6
-            let done = 1
-          end
-          let charge = - 1.2e-11 * delta / 2e-08
-          alter iinj dc = $&charge
-          let inject_end = edge + 2e-08
-          stop when time > $&inject_end
-          resume
-          delete all
-          alter iinj dc = 0
-          let quiet = inject_end + 6e-07
+        if count = 0
+          let first = tprev
         end
+        let count = count + 1
+      else
+        let count = 0
+        let have = 0
+      end
+    end
+    if count >= group
+      meas tran vc_group avg v(xdut.vc) from=$&first to=$&edge
+      let f_group = count / (edge - first)
+      let middle = (edge + first) / 2
+      let count = 0
+      if have = 0
+        let fa = f_group
+        let va = vc_group
+        let ma = middle
+        let have = 1
+      else
+        if points = 0
+          let kv = (f_group - fa) / (vc_group - va)
+          if kv > -1e6
+            let kv = -20e6
+          end
+          let tau = 1.2e-11 / (abs(kv) * cfv)
+        end
+        let drift = (vc_group - va) / (middle - ma)
+        let target = (va + vc_group) / 2 + tau * drift
+        let delta = target - vc_group - drift * (edge - middle)
+        let step = abs(delta * kv / f_group)
+        let points = points + 1
+        let have = 0
+        if step < 0.001
+          let done = 1
+        end
+        if points >= 6
+          let done = 1
+        end
+        let charge = - 1.2e-11 * delta / 2e-08
+        alter iinj dc = $&charge
+        let inject_end = edge + 2e-08
+        stop when time > $&inject_end
+        resume
+        delete all
+        alter iinj dc = 0
+        let quiet = inject_end + 6e-07
       end
     end
     let tprev = edge

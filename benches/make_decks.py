@@ -46,10 +46,12 @@ PRODUCT_WINDOW_CYCLES = 28
 # PRESET
 # A steady-state run starts with run high from the operating point, vc on the reference
 # level and the summing node at its virtual ground. The deck then steps the transient from
-# one rising clock edge to the next. From the first cycles it takes Kv, and at each point
-# (two cycles, once the tails' gate line has settled after the last step) it estimates the
-# loop's own lock from the drift of the cycle-averaged vc, vc_lock = vc + tau dvc/dt with
-# tau = C_int/(|Kv| C_F Vref), and moves vc there by a 20 ns charge into the summing node.
+# one rising clock edge to the next. A point is two groups of whole cycles of at least
+# 0.3 us each, taken once the tails' gate line has settled after the last step, so the
+# drift of the averaged vc between them is not lost in its noise at 13 MHz. From the first
+# point it takes Kv, and at each point it estimates the loop's own lock from that drift,
+# vc_lock = vc + tau dvc/dt with tau = C_int/(|Kv| C_F Vref), and moves vc there by a
+# 20 ns charge into the summing node.
 # The injection always starts on a rising clock edge, so the sawtooth of vc keeps its
 # phase. Once a point predicts a step under PRESET_DONE, that step is made as well, and
 # the window starts after the time the loop needs to shrink the part of it that may be
@@ -61,6 +63,7 @@ PRESET_VC = 1.0          # the reference level, on which the product ties vc_ini
 PRESET_FIRST = 0.3e-6    # start transient before the first counted edge
 PRESET_INJECT = 20e-9
 PRESET_QUIET = 0.6e-6    # three time constants of the tails' gate line filter
+PRESET_GROUP = 0.3e-6    # least time of each of the two groups of cycles in a point
 PRESET_DONE = 1e-3       # predicted step, as a share of the frequency
 PRESET_KEPT = 0.25       # share of the last step that the estimate may miss
 PRESET_LEFT = 5e-5       # share of the frequency left at the window, a tenth of the halves check
@@ -254,10 +257,13 @@ LOCK_PRESET = """\
   delete all
   let half = $vdd_text / 2
   let cfv = $c_text * 1.0
+  let group = floor({group:g} * vc / ($r_text * $c_text)) + 1
   let tprev = 0
   let kv = 0
   let tau = 0
   let step = 1
+  let count = 0
+  let first = 0
   let have = 0
   let points = 0
   let edges = 0
@@ -282,43 +288,53 @@ LOCK_PRESET = """\
     let edge = t0 + (half - y0) / (y1 - y0) * (t1 - t0)
     if tprev > 0
       if edge > quiet
-        meas tran vc_cycle avg v(xdut.vc) from=$&tprev to=$&edge
-        let f_cycle = 1 / (edge - tprev)
-        let middle = (edge + tprev) / 2
-        if have = 0
-          let fa = f_cycle
-          let va = vc_cycle
-          let ma = middle
-          let have = 1
-        else
-          if points = 0
-            let kv = (f_cycle - fa) / (vc_cycle - va)
-            if kv > -1e6
-              let kv = -20e6
-            end
-            let tau = {c_int:g} / (abs(kv) * cfv)
-          end
-          let drift = (vc_cycle - va) / (middle - ma)
-          let target = (va + vc_cycle) / 2 + tau * drift
-          let delta = target - vc_cycle - drift * (edge - middle)
-          let step = abs(delta * kv * (edge - tprev))
-          let points = points + 1
-          let have = 0
-          if step < {done:g}
-            let done = 1
-          end
-          if points >= {points:g}
-            let done = 1
-          end
-          let charge = - {c_int:g} * delta / {inject:g}
-          alter iinj dc = $&charge
-          let inject_end = edge + {inject:g}
-          stop when time > $&inject_end
-          resume
-          delete all
-          alter iinj dc = 0
-          let quiet = inject_end + {quiet:g}
+        if count = 0
+          let first = tprev
         end
+        let count = count + 1
+      else
+        let count = 0
+        let have = 0
+      end
+    end
+    if count >= group
+      meas tran vc_group avg v(xdut.vc) from=$&first to=$&edge
+      let f_group = count / (edge - first)
+      let middle = (edge + first) / 2
+      let count = 0
+      if have = 0
+        let fa = f_group
+        let va = vc_group
+        let ma = middle
+        let have = 1
+      else
+        if points = 0
+          let kv = (f_group - fa) / (vc_group - va)
+          if kv > -1e6
+            let kv = -20e6
+          end
+          let tau = {c_int:g} / (abs(kv) * cfv)
+        end
+        let drift = (vc_group - va) / (middle - ma)
+        let target = (va + vc_group) / 2 + tau * drift
+        let delta = target - vc_group - drift * (edge - middle)
+        let step = abs(delta * kv / f_group)
+        let points = points + 1
+        let have = 0
+        if step < {done:g}
+          let done = 1
+        end
+        if points >= {points:g}
+          let done = 1
+        end
+        let charge = - {c_int:g} * delta / {inject:g}
+        alter iinj dc = $&charge
+        let inject_end = edge + {inject:g}
+        stop when time > $&inject_end
+        resume
+        delete all
+        alter iinj dc = 0
+        let quiet = inject_end + {quiet:g}
       end
     end
     let tprev = edge
@@ -398,7 +414,7 @@ def deck(name, spec):
     if preset:
         transient = LOCK_PRESET.format(
             first=PRESET_FIRST, step=step, ceiling=PRESET_CEILING, c_int=C_INT, done=PRESET_DONE,
-            points=PRESET_POINTS, inject=PRESET_INJECT, quiet=PRESET_QUIET, edges=PRESET_EDGES,
+            points=PRESET_POINTS, group=PRESET_GROUP, inject=PRESET_INJECT, quiet=PRESET_QUIET, edges=PRESET_EDGES,
             left=PRESET_LEFT, kept=PRESET_KEPT, cycles=WINDOW_CYCLES)
     else:
         stop = spec.get("stop")

@@ -57,7 +57,8 @@ PRODUCT_WINDOW_CYCLES = 28
 # the window starts after the time the loop needs to shrink the part of it that may be
 # left (PRESET_KEPT) to PRESET_LEFT, and at least two tau.
 # The target is the loop's lock, not the law, because a mismatch sample can lock 1 %
-# away from it. An error in C_INT, a design value, only costs one more point.
+# away from it. An error in C_INT, a design value, only costs one more point
+# (doc/notes/lock-preset.md).
 C_INT = 12e-12           # the fvc's integrating capacitor
 PRESET_VC = 1.0          # the reference level, on which the product ties vc_init
 PRESET_FIRST = 0.3e-6    # start transient before the first counted edge

@@ -77,7 +77,7 @@ Both configurations end SIGNOFF PASS in that run, and every planted fault is cau
 
 The disable and power-up benches run the product top at tt. With en dropped at eight phases of clk_pad, clk_out gave exactly three more pulses each time, its shortest high pulse was 100.0 % of clk_pad's high time, and run fell after the last pulse every time. At power-up with en tied to vdd, run stayed low until por_n rose (0.0008 % of vdd once vdd had passed half its value), rose 0.51 ns after por_n, and clk_out opened on edge 9, 6.65 us after the ramp ended, with ready low. The core configuration passes DRC (KLayout and Magic), LVS and core_pm, and catches its planted fault. The op-amp's offset sigma is 1.41 mV against the 1.5 mV budget (tt, 30 samples). The jitter bench has no drawn block in it. The range crossings are in doc/notes/crossings.md.
 
-The decks with the product top (function, disable, power-up) run at reltol 1e-4 with the KLU solver, the other loop decks at 3e-4 (doc/notes/function-fast-count.md). Every loop run counts its frequency over 28 cycles of Vctrl/(R·C_F·Vref), after a wait from enable of the reset hold and ten loop time constants of its corner: 20 us at slow, 15 us at tt and 12 us at fast (doc/notes/ci-time.md).
+The decks with the product top (function, disable, power-up) run at reltol 1e-4 with the KLU solver, because at 3e-4 one time step can span the logic's clock tree and a flip-flop takes a wrong state (doc/notes/function-fast-count.md, doc/notes/pad-edge-count.md). The function deck counts 28 cycles of Vctrl/(R·C_F·Vref) after a wait from enable of the reset hold and ten loop time constants of its corner (20 us at slow, 15 us at tt and 12 us at fast), and the settle and startup decks read the whole start from enable at reltol 3e-4. The accuracy, linearity, mismatch, tempco, supply and current decks, and the model bench's loop runs, read a settled frequency and start near lock instead. run is high from the operating point, and the deck steps the transient from clock edge to clock edge, estimates the loop's own lock from the drift of vc, and moves vc there by short charge pulses into the summing node. It then counts 22 cycles at reltol 3e-4 and trtol 3 (doc/notes/lock-preset.md, doc/notes/ci-time.md).
 
 ## Commands
 

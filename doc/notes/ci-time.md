@@ -124,3 +124,33 @@ The closest window halves in that run were the 0.2 V runs at 1.62 V in the suppl
 ## Run of commit af1d77a
 
 The clean-clone run of 2026-12-25 on commit af1d77a has the decks and circuits of 6aea116, with two changes to the order of the work. The sequence benches and their rows moved to signoff/sequence.part.toml, which monoloop.toml includes ahead of the locked limits, and the model bench starts its three loop transients together with its block decks. signoff still started the locked rows' benches first, and the disable deck after them, 52.8 minutes into the monoloop run (61.1 in the run of 6aea116). The planted faults took 527 s (1027 s before). The run ended SIGNOFF PASS on both configurations in 5617 s (93.6 min) and 557.4 CPU-minutes on 8 cores. The budget of 150 CPU-minutes stays unmet (signoff/pending, ci_cpu_time).
+
+## Attempt 6: loop runs that start near lock, lower scatter, shorter windows (kept)
+
+Issue 11 asked for the whole CI within 240 CPU-minutes and 40 minutes on 8 cores with every row, corner, point and sample kept. We measured each lever on scratch copies of the decks of cd708b2 (2026-12-25, extracted core, one ngspice thread a run). Pairs marked side by side ran at the same time on this machine, which was loaded with other simulations, so their ratio holds better than their seconds.
+
+| Lever | Before | After | Single-period scatter | Figures |
+|---|---|---|---|---|
+| trtol 3 at 1 ns (issue's probe), tt 0.6 V from enable, 20.2 us, side by side | 87.1 CPU-s | 93.1 CPU-s | 0.036 to 0.009 % | error 0.040 to 0.027 % |
+| the same at slow 1.0 V, 40 cycles, side by side with trtol 3 at 0.5 ns and trtol 1 at 1 ns | 61.7 CPU-s (trtol 7, 0.5 ns) | 72.2 s (trtol 3, 1 ns), 78.0 s (trtol 3, 0.5 ns, kept), 93.8 s (trtol 1, 1 ns) | 0.044 %; 0.091 %; 0.017 %; 0.042 % | halves of every 22-cycle window at most 0.023, 0.054, 0.007 and 0.036 % |
+| trtol 3 at 0.5 ns against a reference (reltol 1e-4, trtol 1, 0.25 ns), fast 1.0 V, 40 cycles, side by side | 63.8 CPU-s (trtol 7) | 70.5 s (trtol 3), 127 s (reference) | 0.051 %; 0.023 %; 0.024 % | error -0.058 % (trtol 7), -0.067 % (trtol 3), -0.068 % (reference) |
+| trtol changed from 7 to 3 by `option` during a stopped transient | | | 0.051 %, as trtol 7 | no effect: a running transient keeps its tolerances (not kept) |
+| lock preset, 22-cycle window, trtol 3 at 0.5 ns: accuracy bench, three corners, side by side | 874 CPU-s, 340 s wall (slowest corner) | 602 CPU-s, 211 s wall | 0.014 to 0.060 % before, 0.002 to 0.028 % after | worst 0.1011 to 0.0932 % (fast, 0.2 V) |
+| the same, supply bench at fast and 0 C (four runs), side by side | 360 CPU-s, 364 s wall | 275 CPU-s, 278 s wall | 0.018 to 0.080 % before, 0.009 to 0.025 % after | 0.0950 to 0.0900 % |
+| the same, linearity bench at fast | 364 CPU-s | 274 CPU-s (not side by side, both on the loaded machine) | | 0.0371 to 0.0362 % |
+| the same, tempco bench at slow | | 397 CPU-s | | 0.0174 % |
+| the same, mismatch, three samples | | 51 CPU-s a sample | | sigma 0.0291 MHz (three samples) |
+| disable bench as eight runs of one phase | one ngspice process, 36.3 min (run of af1d77a) | eight runs of 3.9 to 4.3 min, 32 CPU-minutes in all (scratch run at tt) | | the same three pulses after every fall, 100.03 % shortest pulse, phase gap 12.57 % |
+| product top at reltol 3e-4 (doc/notes/pad-edge-count.md) | 206 CPU-s (fast, 4.5 us) | 172 CPU-s | | wrong count at fast, not kept; chgtol 1e-15 counted right at 251 s |
+
+Levers that were not kept:
+
+- A step of 1 ns with trtol 3 scattered single periods by 0.09 % near 8 MHz, and 22-cycle windows then came within 0.054 % of halves at slow and 1.0 V. The accuracy bench at slow failed its halves check at 0.071 % on that setting.
+- Starting a fine run from the cycle-averaged vc of a locked run, or from the lock of a coarse pre-run, and aiming each charge step at the law all failed (doc/notes/lock-preset.md).
+- The product top's logic is about nine tenths of the function, disable and power-up decks' CPU (doc/notes/pad-edge-count.md), so no tolerance change makes those decks much cheaper.
+
+How the figures moved against the run of af1d77a:
+
+- Accuracy at slow and 0.2 V moved from 0.0565 to 0.0353 % (old and new decks side by side), by 0.021 %. In 2 us blocks from 16 us on, the old run wandered between 0.011 and 0.066 % with neighbouring blocks alike, which is the correlated scatter of the default trtol at 1.6 MHz, while the new run came to 0.037 % smoothly. Preset runs of 30 cycles at slow and 0.2 V read +0.0383 % with reltol 1e-4, trtol 1 and 0.25 ns, +0.0404 % with the default trtol and +0.0364 % with trtol 3 (single-period scatter 0.0022, 0.0212 and 0.0055 %), so the old figure sat 0.018 % high inside that wander. At fast and 1.0 V the default trtol read 0.010 % above the same reference, while trtol 3 came within 0.0005 % of it.
+- The supply shift at fast, 0 C and 1.0 V moved from 0.095 to 0.074 %, by 0.021 %. The old 1.62 V runs kept the corner's wait of 12 us while the loop is slower at 1.62 V. The thirds of the old 0.2 V window at 1.62 V climbed from 0.032 to 0.066 to 0.090 %, which is the unsettled window that the last run noted, and its halves were 0.0487 % apart against 0.05 %. The new runs take their wait from the loop's own time constant, and their thirds agree within 0.004 %.
+- Every other figure measured here moved by less than 0.02 %.

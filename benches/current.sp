@@ -86,6 +86,7 @@ while k < 1
   let fa = 0
   let va = 0
   let ma = 0
+  let f_point = 1
   while done = 0
     stop when v(clock) < $&half
     resume
@@ -99,16 +100,14 @@ while k < 1
     let y0 = v(clock)[n-2]
     let y1 = v(clock)[n-1]
     let edge = t0 + (half - y0) / (y1 - y0) * (t1 - t0)
-    if tprev > 0
-      if edge > quiet
-        if count = 0
-          let first = tprev
-        end
-        let count = count + 1
-      else
-        let count = 0
-        let have = 0
+    if tprev > quiet
+      if count = 0
+        let first = tprev
       end
+      let count = count + 1
+    else
+      let count = 0
+      let have = 0
     end
     if count >= group
       meas tran vc_group avg v(xdut.vc) from=$&first to=$&edge
@@ -132,10 +131,14 @@ while k < 1
         let target = (va + vc_group) / 2 + tau * drift
         let delta = target - vc_group - drift * (edge - middle)
         let step = abs(delta * kv / f_group)
+        let moved = abs(f_group / f_point - 1)
+        let f_point = f_group
         let points = points + 1
         let have = 0
         if step < 0.001
-          let done = 1
+          if moved < 0.005
+            let done = 1
+          end
         end
         if points >= 6
           let done = 1

@@ -53,7 +53,10 @@ PRODUCT_WINDOW_CYCLES = 28
 # vc_lock = vc + tau dvc/dt with tau = C_int/(|Kv| C_F Vref), and moves vc there by a
 # 20 ns charge into the summing node.
 # The injection always starts on a rising clock edge, so the sawtooth of vc keeps its
-# phase. Once a point predicts a step under PRESET_DONE, that step is made as well, and
+# phase. A cycle counts only if it starts after the gate line has settled. Right after the
+# start the gate line's lag can hide the drift of vc while the frequency still moves, so a
+# point may end the search only if the frequency has also moved by less than PRESET_STILL
+# since the last point. Once a point predicts a step under PRESET_DONE, that step is made as well, and
 # the window starts after the time the loop needs to shrink the part of it that may be
 # left (PRESET_KEPT) to PRESET_LEFT, and at least two tau.
 # The target is the loop's lock, not the law, because a mismatch sample can lock 1 %
@@ -66,6 +69,7 @@ PRESET_INJECT = 20e-9
 PRESET_QUIET = 0.6e-6    # three time constants of the tails' gate line filter
 PRESET_GROUP = 0.3e-6    # least time of each of the two groups of cycles in a point
 PRESET_DONE = 1e-3       # predicted step, as a share of the frequency
+PRESET_STILL = 5e-3      # change of the frequency since the last point, with which it may end
 PRESET_KEPT = 0.25       # share of the last step that the estimate may miss
 PRESET_LEFT = 5e-5       # share of the frequency left at the window, a tenth of the halves check
 PRESET_POINTS = 6        # estimates at most
@@ -274,6 +278,7 @@ LOCK_PRESET = """\
   let fa = 0
   let va = 0
   let ma = 0
+  let f_point = 1
   while done = 0
     stop when v(clock) < $&half
     resume
@@ -287,16 +292,14 @@ LOCK_PRESET = """\
     let y0 = v(clock)[n-2]
     let y1 = v(clock)[n-1]
     let edge = t0 + (half - y0) / (y1 - y0) * (t1 - t0)
-    if tprev > 0
-      if edge > quiet
-        if count = 0
-          let first = tprev
-        end
-        let count = count + 1
-      else
-        let count = 0
-        let have = 0
+    if tprev > quiet
+      if count = 0
+        let first = tprev
       end
+      let count = count + 1
+    else
+      let count = 0
+      let have = 0
     end
     if count >= group
       meas tran vc_group avg v(xdut.vc) from=$&first to=$&edge
@@ -320,10 +323,14 @@ LOCK_PRESET = """\
         let target = (va + vc_group) / 2 + tau * drift
         let delta = target - vc_group - drift * (edge - middle)
         let step = abs(delta * kv / f_group)
+        let moved = abs(f_group / f_point - 1)
+        let f_point = f_group
         let points = points + 1
         let have = 0
         if step < {done:g}
-          let done = 1
+          if moved < {still:g}
+            let done = 1
+          end
         end
         if points >= {points:g}
           let done = 1
@@ -416,7 +423,7 @@ def deck(name, spec):
         transient = LOCK_PRESET.format(
             first=PRESET_FIRST, step=step, ceiling=PRESET_CEILING, c_int=C_INT, done=PRESET_DONE,
             points=PRESET_POINTS, group=PRESET_GROUP, inject=PRESET_INJECT, quiet=PRESET_QUIET, edges=PRESET_EDGES,
-            left=PRESET_LEFT, kept=PRESET_KEPT, cycles=WINDOW_CYCLES)
+            left=PRESET_LEFT, kept=PRESET_KEPT, still=PRESET_STILL, cycles=WINDOW_CYCLES)
     else:
         stop = spec.get("stop")
         cycles = PRODUCT_WINDOW_CYCLES if product else WINDOW_CYCLES

@@ -8,8 +8,8 @@ requirement was eased. A second review of the plan added cases 15 to 18, and
 case 19 was found while the loop benches were written. Cases 20 to 24 and 28 come from
 the review of the first landing and from drawing the core, and cases 25 to 27
 from running the block benches at the crossings of the ranges. Cases 29 to 34
-cover the control logic and the power-on reset, and case 35 the CI time of the
-whole circuit with its logic.
+cover the control logic and the power-on reset, and cases 35 and 36 the CI time
+of the whole circuit with its logic.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +295,21 @@ whole circuit with its logic.
        the 150 CPU-minute budget.
      - CPU and wall time that .ci/run prints; signoff/pending (ci_cpu_time);
        fvc_block at every corner and crossing for the phase delays
+   * - 36
+     - The run of af1d77a still took 557 CPU-minutes and 94 min, about 280 min
+       on 2 cores. Every steady-state run replayed the start from enable, the
+       disable deck's eight phases shared one ngspice process of 36 min, and
+       make demo failed on a fresh clone (unknown subckt por).
+     - blocks every later block and row
+     - The accuracy, linearity, mismatch, tempco, supply and current runs and
+       the model bench's loop runs start near lock: the deck steps edge by
+       edge, estimates the loop's own lock from the drift of vc and moves vc
+       there by charge into the summing node. Windows of 22 cycles at trtol 3
+       and 0.5 ns, with two to seven times less single-period scatter. The
+       disable deck runs one phase a run. make demo runs the analog loop, and a
+       test loads its netlist. RUN_FIGURES
+     - accuracy and supply side by side with the old decks, and the thirds of
+       the accuracy, linearity and supply windows in scratch runs
+       (doc/notes/lock-preset.md, doc/notes/ci-time.md);
+       tests/test_decks.py, tests/test_demo.py; CPU and wall time that
+       .ci/run prints; signoff/pending (ci_cpu_time)

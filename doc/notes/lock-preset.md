@@ -23,6 +23,8 @@ C_int is the design value of 12 pF. An error in it only costs one more point.
 - Updating Kv by a secant between successive points gave positive slopes and wild steps, so Kv is taken once, from the first point.
 - With points of two single cycles, the 1.0 V run of the linearity bench at fast (13 MHz) stopped after three points with the loop still 0.2 % away and counted an unsettled window. Its microsecond blocks read -0.26, -0.12 and -0.08 %, and it was 0.03 % below the settled value. The halves check passed, because 22 cycles last only 1.7 us there. Two cycles at 13 MHz are 77 ns apart, and the drift between them multiplies the noise of the averaged vc by about tau/77 ns. With groups of at least 0.3 us the same run read -0.065, -0.061 and -0.061 % in the thirds of its window, against -0.068 % from a run at reltol 1e-4, trtol 1 and 0.25 ns (linearity 0.0362 %, against 0.0371 % in the run of af1d77a).
 
+- In the first clean-clone run with the preset (commit 36327cc), the planted C_F fault's loop at fast and 0.2 V ended its search after two points and counted a window that was still 1.3 % from its lock, so the model bench stopped on the halves check (0.065 %) and the fault was not caught for its reason. The first group of the second point began before the gate line had settled after the first step, and right after the start the gate line's lag hid the drift of vc while the frequency was still falling from +22 to +13 %. A cycle now counts only if it starts after the settling time, and a point ends the search only if the frequency moved by less than 0.5 % since the last point. The same faulted deck then took four points and read +14.444 % flat from 4.4 us on.
+
 ## Checks of the settling
 
 Every run of the accuracy bench at tt and slow and of the linearity bench at fast was split into the microsecond before its window and the three thirds of its window (scratch runs of the committed decks, extracted core). The thirds agree within the single-period scatter, and the microsecond before the window lies within 0.016 % of the window's mean (the most at slow and 0.2 V, where that microsecond holds one or two cycles). The planted C_F fault (seven units) still reaches its own lock and misses the model row by 12.5 % at slow.

@@ -307,7 +307,10 @@ of the whole circuit with its logic.
        there by charge into the summing node. Windows of 22 cycles at trtol 3
        and 0.5 ns, with two to seven times less single-period scatter. The
        disable deck runs one phase a run. make demo runs the analog loop, and a
-       test loads its netlist. RUN_FIGURES
+       test loads its netlist. Clean-clone run of 01aa1ce: SIGNOFF PASS on
+       both configurations, 319.8 CPU-minutes and 50.9 min, every figure
+       within 0.02 % of af1d77a. The 240 CPU-minute and 40-minute aim and
+       the 150 CPU-minute budget are not met.
      - accuracy and supply side by side with the old decks, and the thirds of
        the accuracy, linearity and supply windows in scratch runs
        (doc/notes/lock-preset.md, doc/notes/ci-time.md);

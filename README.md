@@ -48,24 +48,24 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the wh
 
 The datasheet, doc/datasheet.md, holds every row of both configurations with its limit, worst figure, corner, source and run, the ports and operating conditions, and plots of frequency against control voltage and of settling from enable. doc/make_datasheet.py writes it and its plots from the reports of a whole run. The table below is a summary.
 
-All figures are from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit af1d77a on 2026-12-25. fvc and opamp are simulated from their extracted layouts in every bench (extracted core), the other analog blocks are schematic, and the logic is its routed netlist of kit cells.
+All figures are from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 01aa1ce on 2026-12-25. fvc and opamp are simulated from their extracted layouts in every bench (extracted core), the other analog blocks are schematic, and the logic is its routed netlist of kit cells.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | function (error from enable at 0.6 V, product top with its logic) | at most 1.5 % | 0.0289 % | fast | extracted core |
 | first_clk_out (en to the first clk_out edge, own row) | at most 20 us | 3.58 us | fast | extracted core |
-| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.101 % | fast | extracted core |
-| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.037 % | fast | extracted core |
+| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.093 % | fast | extracted core |
+| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.035 % | fast | extracted core |
 | mismatch (sigma at 6 MHz, 30 seeds) | at most 0.06 MHz | 0.029 MHz | tt | extracted core |
-| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.045 % | fast | extracted core |
-| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.095 % | fast, 0 C | extracted core |
+| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.047 % | fast | extracted core |
+| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.088 % | fast, 0 C | extracted core |
 | settle (within 1 % from enable, on clk_pad) | at most 20 us | 10.2 us | slow | extracted core |
 | ringing (last 10 us, peak to peak) | at most 1.0 % | 0.24 % | tt | extracted core |
 | startup (vc_init at vss and at vdd) | locked | locked | every corner | extracted core |
 | opamp_pm (into the fvc, tails and core) | at least 50 deg | 59.7 deg | fast | extracted core |
 | core_pm (core configuration) | at least 50 deg | 59.7 deg | fast | extracted core |
 | current at 10 MHz | at most 300 uA | 227 uA | tt | extracted core |
-| model (against the loop at 0.2, 0.6 and 1.0 V) | at most 0.5 % | 0.072 % | fast | model against extracted core |
+| model (against the loop at 0.2, 0.6 and 1.0 V) | at most 0.5 % | 0.064 % | fast | model against extracted core |
 | ctrl_bench, ctrl_reset (Icarus) | 0 | 0 and 0 | | RTL |
 | ctrl_route, ctrl_slack_slow, ctrl_slack_fast (stock flow, 5 % derate) | 0, at least 0 ns | 0, 0.690 ns, 0.171 ns | | routed |
 | core_clamp (core reach over the locked top, own row) | at least 1.2 | 1.288 | slow | schematic |
@@ -73,7 +73,7 @@ All figures are from the whole `signoff run` of both configurations that `.ci/ru
 | por_release, por_delay (own rows, 10 us ramp) | at least 95 %, at least 1 us | 99.99 %, 2.09 us | tt, fast | schematic |
 | jitter at 10 MHz (stretch, estimate from .noise) | at most 0.1 % | 0.123 %, missed | fast | schematic |
 
-Both configurations end SIGNOFF PASS in that run, and every planted fault is caught. The run took 93.6 min and 557.4 CPU-minutes on 8 cores, against the CI budget of 150 CPU-minutes, which stays unmet (signoff/pending, doc/notes/ci-time.md).
+Both configurations end SIGNOFF PASS in that run, and every planted fault is caught. The run took 50.9 min and 319.8 CPU-minutes on 8 cores, against the CI budget of 150 CPU-minutes, which stays unmet (signoff/pending, doc/notes/ci-time.md). The run of af1d77a before the lock preset took 93.6 min and 557.4 CPU-minutes, and every figure above moved by less than 0.02 % against it.
 
 The disable and power-up benches run the product top at tt. With en dropped at eight phases of clk_pad, clk_out gave exactly three more pulses each time, its shortest high pulse was 100.0 % of clk_pad's high time, and run fell after the last pulse every time. At power-up with en tied to vdd, run stayed low until por_n rose (0.0008 % of vdd once vdd had passed half its value), rose 0.51 ns after por_n, and clk_out opened on edge 9, 6.65 us after the ramp ended, with ready low. The core configuration passes DRC (KLayout and Magic), LVS and core_pm, and catches its planted fault. The op-amp's offset sigma is 1.41 mV against the 1.5 mV budget (tt, 30 samples). The jitter bench has no drawn block in it. The range crossings are in doc/notes/crossings.md.
 
@@ -81,7 +81,7 @@ The decks with the product top (function, disable, power-up) run at reltol 1e-4 
 
 ## Commands
 
-`make demo` simulates the analog loop on transistors from enable, at the typical corner with 0.6 V control. It runs monoloop_analog with the clk_pad load, as the accuracy bench does, with every block from its schematic and without the control logic and the POR. It prints the frequency and its error against Vctrl/(R·C·Vref), and writes a plot of cycle frequency against time to build/demo/frequency.png. `make demo VCTRL=0.2` picks another control voltage in the 0.2 to 1.0 V range. It takes under two minutes of one core (110 s at 0.6 V and 96 s at 0.2 V).
+`make demo` simulates the analog loop on transistors from enable, at the typical corner with 0.6 V control. It runs monoloop_analog with the clk_pad load, as the accuracy bench does, with every block from its schematic and without the control logic and the POR. It prints the frequency and its error against Vctrl/(R·C·Vref), and writes a plot of cycle frequency against time to build/demo/frequency.png. `make demo VCTRL=0.2` picks another control voltage in the 0.2 to 1.0 V range. It takes under two minutes of one core (103 s at 0.6 V).
 
 `make test` runs the tests: pytest on the project's measurement code, then `signoff run` on each configuration in signoff/. CI (`.ci/run`) installs what the tests use and calls `make test`.
 

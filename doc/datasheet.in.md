@@ -55,6 +55,8 @@ The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capac
 
 Source says where the figure comes from: extracted means the bench simulates the drawn fvc and opamp from their extracted layout, schematic means no drawn block is in the bench, and model means the Python loop model. Corner is where the worst figure was found. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
+The rows that read a settled frequency (accuracy, linearity, mismatch, tempco, supply, current and the model's loop runs) come from runs that start near lock, where the deck finds the loop's own lock by charge steps into the summing node before it counts 22 cycles. The function, settle and startup rows start from enable, and the disable and power-up rows run the product top with its logic.
+
 {{open}}
 
 ## Sign-off checks

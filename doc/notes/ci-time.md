@@ -154,3 +154,28 @@ How the figures moved against the run of af1d77a:
 - Accuracy at slow and 0.2 V moved from 0.0565 to 0.0353 % (old and new decks side by side), by 0.021 %. In 2 us blocks from 16 us on, the old run wandered between 0.011 and 0.066 % with neighbouring blocks alike, which is the correlated scatter of the default trtol at 1.6 MHz, while the new run came to 0.037 % smoothly. Preset runs of 30 cycles at slow and 0.2 V read +0.0383 % with reltol 1e-4, trtol 1 and 0.25 ns, +0.0404 % with the default trtol and +0.0364 % with trtol 3 (single-period scatter 0.0022, 0.0212 and 0.0055 %), so the old figure sat 0.018 % high inside that wander. At fast and 1.0 V the default trtol read 0.010 % above the same reference, while trtol 3 came within 0.0005 % of it.
 - The supply shift at fast, 0 C and 1.0 V moved from 0.095 to 0.074 %, by 0.021 %. The old 1.62 V runs kept the corner's wait of 12 us while the loop is slower at 1.62 V. The thirds of the old 0.2 V window at 1.62 V climbed from 0.032 to 0.066 to 0.090 %, which is the unsettled window that the last run noted, and its halves were 0.0487 % apart against 0.05 %. The new runs take their wait from the loop's own time constant, and their thirds agree within 0.004 %.
 - Every other figure measured here moved by less than 0.02 %.
+
+## Run of commit 01aa1ce
+
+The clean-clone run of 2026-12-25 on commit 01aa1ce (`bash .ci/run` with shared/ beside the clone and an empty HOME, the only simulation on the machine) ended SIGNOFF PASS on both configurations with every planted fault caught. It took 3055 s (50.9 min) and 319.8 CPU-minutes on 8 cores, against 93.6 min and 557.4 CPU-minutes for af1d77a. The budget of 150 CPU-minutes and the issue's 240 CPU-minutes and 40 minutes are not met, and ci_cpu_time stays on signoff/pending.
+
+The table gives the wall time of each bench's runs from their run folders, summed over corners, points and samples (each run is one thread), and its longest run.
+
+| Bench | Runs | Wall minutes, summed | Longest run |
+|---|---|---|---|
+| function | 3 | 58.9 | 22.4 (slow) |
+| supply | 9 | 43.3 | 5.1 |
+| mismatch | 30 | 34.6 | 3.9 |
+| disable | 8 | 33.9 | 4.4 |
+| tempco | 3 | 21.5 | 7.4 |
+| startup | 3 | 19.6 | 7.2 |
+| linearity | 3 | 16.6 | 5.6 |
+| model | 3 | 14.5 | 5.1 |
+| settle | 3 | 14.2 | 6.2 |
+| powerup | 1 | 11.4 | 11.4 |
+| accuracy | 3 | 10.7 | 3.7 |
+| every block bench and the flow together | | 15.1 | |
+
+The function, settle, startup and power-up decks did not change, yet they took 104 wall-minutes summed here against 152 in the run of 6aea116 (the last run with such a table, with the same decks), so part of the gain between the two whole runs comes from the load on the cores and not from the decks. The side-by-side pairs of attempt 6 are the measure of each lever. The planted faults took 372 s after the rows. Every figure of the run lies within 0.02 % of the run of af1d77a: accuracy 0.0932 % (was 0.1011), linearity 0.0348 % (0.0371), mismatch sigma 0.0289 MHz (0.0290), tempco 0.0467 % (0.0455), supply 0.0877 % (0.0950), current 226.7 uA (226.8), model 0.0642 % (0.0721), and function, settle, ringing, startup and the sequence rows as before to the digit.
+
+The product top's three decks are now about a third of the CPU and hold the critical path (function at slow, 22 min). Their logic's kit cells are about nine tenths of their CPU (doc/notes/pad-edge-count.md), which no tolerance setting removes. On 2 cores this run would take about 160 minutes, past CI's 120.

@@ -416,15 +416,15 @@ def fill(template, values):
     return template
 
 
-def fv_text(points, models, model_folder, source, bench, run_id):
+def fv_text(points, models, source, bench, run_id):
     controls = ", ".join(f"{value:g}" for value in next(iter(points.values()))[:, 0])
     text = (f"![frequency against control voltage]({FV_PNG})\n\n"
             f"Points are the locked frequencies of the {bench} bench ({controls} V) at "
             f"{', '.join(points)} in {run_id} (source {source}). The lines are "
             "Vctrl/(R·C_F·Vref) with each corner's own R and C_F.")
     if models:
-        text += (f" The dashed lines are the loop model swept over 41 points, from the parameter files "
-                 f"in {model_folder}, and are marked model.")
+        text += (f" The dashed lines are the loop model swept over 41 points, from the model bench's "
+                 f"parameter files of {run_id}, and are marked model.")
     return text
 
 
@@ -477,7 +477,7 @@ def build(args):
         "performance": table,
         "open": open_section(notes, args.pending, entries),
         "checks": checks_table(reports),
-        "fv_plot": fv_text(points, models, model_folder, fv_source, args.fv_bench, args.run_id),
+        "fv_plot": fv_text(points, models, fv_source, args.fv_bench, args.run_id),
         "settle_plot": settle_text(curves, settle_source, args.run_id),
     }
     text = fill(Path(args.template).read_text(), values)

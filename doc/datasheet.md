@@ -146,7 +146,7 @@ Other open items in signoff/pending at the time of generation:
 
 ![frequency against control voltage](datasheet_fv.png)
 
-Points are the locked frequencies of the linearity bench (0.2, 0.4, 0.6, 0.8, 1 V) at tt, slow, fast in 01aa1ce (source extracted (fvc, opamp)). The lines are Vctrl/(R·C_F·Vref) with each corner's own R and C_F. The dashed lines are the loop model swept over 41 points, from the parameter files in /tmp/ciwork/main/build/signoff/monoloop/spec/model, and are marked model.
+Points are the locked frequencies of the linearity bench (0.2, 0.4, 0.6, 0.8, 1 V) at tt, slow, fast in 01aa1ce (source extracted (fvc, opamp)). The lines are Vctrl/(R·C_F·Vref) with each corner's own R and C_F. The dashed lines are the loop model swept over 41 points, from the model bench's parameter files of 01aa1ce, and are marked model.
 
 ## Settling from enable
 

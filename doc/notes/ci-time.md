@@ -30,7 +30,7 @@ Runs after the first of a deck started with vc_init at the lock of an earlier ru
 
 ## Attempt 4: KLU sparse solver (measured, not adopted yet)
 
-ngspice on this machine is built with KLU, while the decks run with its default sparse solver. We ran the same decks with `.option klu` added and nothing else changed, each pair side by side on the same loaded machine (scratch clones under /tmp/work, commit 7c08d7e, tt, not kept):
+ngspice on this machine is built with KLU, while the decks run with its default sparse solver. We ran the same decks with `.option klu` added and nothing else changed, each pair side by side on the same loaded machine (scratch clones of commit 7c08d7e, tt, not kept):
 
 | Run | Default solver, CPU | KLU, CPU | Figure, default against KLU |
 |---|---|---|---|

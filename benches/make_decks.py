@@ -39,8 +39,7 @@ START_TOLERANCE = """\
 .option reltol=3e-4 trtol=7
 """
 
-# The product top keeps the step and window that its count was checked with.
-PRODUCT_STEP = "0.5n"
+# The product top keeps the window that its count was checked with.
 PRODUCT_WINDOW_CYCLES = 28
 
 # PRESET
@@ -418,17 +417,16 @@ def deck(name, spec):
     text += TOP_PRODUCT if product else TOP_INIT if moves_init else TOP_ANALOG
     if preset:
         text += "\n" + TOP_PRESET
-    step = PRODUCT_STEP if product else STEP
     if preset:
         transient = LOCK_PRESET.format(
-            first=PRESET_FIRST, step=step, ceiling=PRESET_CEILING, c_int=C_INT, done=PRESET_DONE,
+            first=PRESET_FIRST, step=STEP, ceiling=PRESET_CEILING, c_int=C_INT, done=PRESET_DONE,
             points=PRESET_POINTS, group=PRESET_GROUP, inject=PRESET_INJECT, quiet=PRESET_QUIET, edges=PRESET_EDGES,
             left=PRESET_LEFT, kept=PRESET_KEPT, still=PRESET_STILL, cycles=WINDOW_CYCLES)
     else:
         stop = spec.get("stop")
         cycles = PRODUCT_WINDOW_CYCLES if product else WINDOW_CYCLES
         transient = FROM_ENABLE.format(
-            step=step,
+            step=STEP,
             stop=f"enable + {stop:g}" if stop else f"enable + $wait_text + {cycles} * $r_text * $c_text / vc")
     saves = " v(xdut.vc)" if preset else ""
     if spec.get("current"):

@@ -14,9 +14,22 @@ all: decks layout
 decks:
 	$(PYTHON) benches/make_decks.py
 
-# Drawn core (fvc, opamp): GDS for the core configuration, pictures for the docs.
+# Drawn core (fvc, opamp): GDS for the core configuration, pictures for the docs, and the netlists
+# that every bench simulates: Magic's, with sa and sb on each finger and without the coupling that
+# Magic counts through the MIM top plates. The fvc keeps that coupling across C_int, because signoff
+# takes an own netlist only with at least half of Magic's capacitance (signoff/pending). A layout
+# that does not match its schematic gets no netlist, and signoff run fails on lvs.
 layout:
 	$(PYTHON_EXE) layout/core.py --out build/layout
+	rm -f build/layout/*.pex.spice
+	@if signoff extract layout/extract.toml; then \
+		$(PYTHON) layout/annotate.py --magic build/extracted/fvc.spice --devices build/layout/fvc.devices.json \
+			--out build/layout/fvc.pex.spice --keep sum/vc && \
+		$(PYTHON) layout/annotate.py --magic build/extracted/opamp.spice --devices build/layout/opamp.devices.json \
+			--out build/layout/opamp.pex.spice; \
+	else \
+		echo "layout: Magic's netlist does not match the schematic, so no netlist is written for the benches"; \
+	fi
 
 layout-png:
 	$(PYTHON_EXE) layout/core.py --out build/layout --png doc

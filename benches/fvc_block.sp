@@ -28,6 +28,7 @@ Xamp vdd vss run wake ibias nbias vss sum vc opamp
 * one unit NMOS gate on nbias, and the tails' gate on vc
 Xnbias_load vss nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Cvc_load vc vss 300f
+Cw_sum sum vss 10f ; the wire between the drawn fvc and opamp, as in monoloop_analog
 
 * REPLICAS OF R AND C_F
 XRR1 rr_top rr1 vss sky130_fd_pr__res_high_po w=1.41 l=107.35

@@ -21,6 +21,7 @@ Xtails vdd 0 run nbias vc src_a src_b tails
 Xcore vdd 0 run nbias src_a src_b drn_a drn_b multivibrator
 Xbuffer vdd 0 run nbias drn_a drn_b clk_core clk_pad output_buffer
 Xpad vddb 0 clk_pad pad_load
+Cw_sum sum 0 10f ; the wire between the drawn fvc and opamp, as in monoloop_analog
 
 * The flip phase is held from a bench clock so that each phase's load is seen.
 .param clk_level=0

@@ -96,5 +96,7 @@ Cw_pha1 pha1 vss 10f
 Cw_pha1_b pha1_b vss 10f
 Cw_soft soft vss 10f
 Cw_fin fin vss 10f
+Cw_hold hold vss 10f
+Cw_hold_b hold_b vss 10f
 Cw_wake wake vss 10f ; runs to the op-amp
 .ends fvc_phases

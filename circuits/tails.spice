@@ -54,7 +54,10 @@ Xoff_n ngate run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 Xoff_vgs vgs_x run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
-* src_a and src_b carry theirs in multivibrator.spice, vc in opamp.spice.
+* src_a and src_b carry theirs in multivibrator.spice. vc and nbias come from the drawn core, whose
+* extraction ends at its pins.
 Cw_ngate ngate_f vss 10f ; estimated wire load, the gate line runs to the tails on both sides of the core
+Cw_vc vc vss 15f ; estimated wire load, about 150 um from the op-amp to the V-to-I
+Cw_nbias nbias vss 30f ; estimated wire load, nbias runs to the tails, the core, the buffer and the phase generator
 
 .ends tails

@@ -9,7 +9,8 @@ case 19 was found while the loop benches were written. Cases 20 to 24 and 28 com
 the review of the first landing and from drawing the core, and cases 25 to 27
 from running the block benches at the crossings of the ranges. Cases 29 to 34
 cover the control logic and the power-on reset, and cases 35 and 36 the CI time
-of the whole circuit with its logic.
+of the whole circuit with its logic. Cases 37 to 43 come from a review of the drawn
+core against the kit's models, and from the more faithful extracted netlist that it led to.
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +317,88 @@ of the whole circuit with its logic.
        (doc/notes/lock-preset.md, doc/notes/ci-time.md);
        tests/test_decks.py, tests/test_demo.py; CPU and wall time that
        .ci/run prints; signoff/pending (ci_cpu_time)
+   * - 37
+     - The input pair's fingers see different diffusion edges. The order
+       AABBBBAAAABBBBAA gave side A both edge fingers, 0.29 um from an edge,
+       and the dummies sat on separate islands. Magic writes no sa or sb, so
+       the kit's stress model was off in every extracted run. With sa and sb
+       on every finger of the old layout (tt): systematic offset 5.81 mV
+       against 0.040 mV, accuracy -3.37 % at 0.2 V against the 1.5 % limit.
+     - blocks accuracy at 0.2 V in silicon
+     - layout/core.py writes every finger's sa and sb, layout/annotate.py puts
+       them on Magic's netlist, and every bench simulates that netlist. The
+       pair is drawn BAABABBA (mirror-antisymmetric, common centroid) with two
+       dummies at each end of its own diffusion; the sinks in four balanced
+       islands with dummies. New layout: 0.040 mV, sigma 1.30 mV, accuracy
+       within 0.05 % at 0.2 V (tt).
+     - tests/test_layout.py (both sides' stress terms equal);
+       tests/test_annotate.py; opamp_offset and accuracy at every corner on
+       the annotated netlist (doc/notes/diffusion-edge-stress.md)
+   * - 38
+     - With sa and sb on every finger, each current mirror's reference diode
+       (a single finger 0.29 um from both edges) no longer matched its
+       copies: tail current 33.4 against 39.9 uA, sinks 25.8 against
+       24.0 uA a side, second stage 80.9 against 67.5 uA (tt). The pair's gm
+       fell by 15 % and the offset sigma rose from 1.50 to 1.75 mV with the
+       same draws.
+     - raises the op-amp's offset and moves every bias in silicon
+     - Every mirror finger, reference included, sits two to an island
+       between dummies tied to the outer strips, so all see the same edges.
+       The sinks' diode is two fingers in the places of a sink pair, and the
+       second stage has fourteen load fingers (70 uA). Shorted dummies are
+       merged into one instance a net, so the extra devices cost no CPU.
+     - tests/test_layout.py (each reference at its copies' stress);
+       opamp_offset_sigma, opamp_gain, opamp_gbw, opamp_systematic_offset and
+       current rows
+   * - 39
+     - Magic extracts m4 over m3 through a MIM top plate as coupling that
+       silicon does not have: 532 fF sum to vc and 41.7 fF n1 to cc_r. The
+       active C_F units had lost their m4 plates to avoid it, and 76 um2 of
+       plate B m3 between the units was open to chip-level fill.
+     - C_F as drawn was not as silicon needs it; the phase margin and dump
+       settling were tuned with an artefact
+     - Full m4 plates with via arrays on every unit, no m4 over the gaps, a
+       bottom plate for each active C_F unit, the kit's metal fill
+       obstruction over the array and the switch row. annotate.py removes the
+       through-plate coupling, fitted to Magic (84.31 aF/um2, 24.14 aF/um).
+       C_int keeps it, because signoff takes an own netlist only with half of
+       Magic's capacitance; what it moves is stated.
+     - core_pm, opamp_pm, fvc_block rows; signoff/pending
+       (cint_plate_coupling); doc/notes/mim-plate-coupling.md
+   * - 40
+     - Magic drops every fringe and sidewall capacitance under the kit's fill
+       obstruction layers (plate_b to vss 5.05 against 22.12 fF), and an
+       obstruction on diffusion made it lose the switch row's transistors.
+     - an optimistic extraction of the charge-transfer nets
+     - The benches' netlists are extracted from a copy of each cell without
+       the obstruction layers (layout/extract.toml); only metals are
+       obstructed. signoff judges DRC and LVS on the real GDS.
+     - pex and lvs in signoff/core.toml; doc/notes/mim-plate-coupling.md
+   * - 41
+     - A layout slip that LVS passes: m4 across the gaps of C_F over plate B
+       once gave 30 fF of plate coupling and a 5.9 % charge error, and no row
+       held the extracted fvc's charge error.
+     - anything under about 1.5 % would have passed every check
+     - Row fvc_charge in signoff/core.toml: fvc_block.charge_err_pct within
+       0.73 %, the budget's entries that act on the packet at 1.0 V (GBW term
+       0.23, injection and feedthrough 0.30, sum settling 0.09, plate A 0.01,
+       layout parasitics 0.10 %). A planted fault straps both rows of active
+       C_F units across their gaps on m4, which LVS passes.
+     - fvc_charge at every corner; tests/faults/cf_gap_strap.patch
+       (doc/notes/fvc-charge-row.md)
+   * - 42
+     - fvc and opamp are separate cells, so sum, vc, nbias, hold, hold_b and
+       the phase wires were ideal in every extracted run.
+     - small loads left out
+     - Estimated wire loads: sum 10 fF (monoloop_analog and the block benches
+       that join fvc and opamp), vc 15 fF and nbias 30 fF in tails, hold and
+       hold_b 10 fF each in fvc_phases beside its other phase lines. A joined
+       core cell is not drawn.
+     - every loop bench; opamp_pm and fvc_block
+   * - 43
+     - README and the datasheet said "interdigitated lvt input pair with end
+       dummies", which was not what was drawn.
+     - misleads a user
+     - Both say what is drawn now.
+     - README.md, doc/datasheet.in.md
+

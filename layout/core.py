@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 from pathlib import Path
 
@@ -11,6 +12,8 @@ LAYERS = {
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "rpm": (86, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44),
+    "fillobs_m1": (62, 24), "fillobs_m2": (105, 52),
+    "fillobs_m3": (107, 24), "fillobs_m4": (112, 4), "fillobs_m5": (117, 4),
 }
 METALS = ["li", "m1", "m2", "m3", "m4"]
 CUTS = {"m1": ("mcon", 0.17, 0.19), "m2": ("via1", 0.15, 0.17), "m3": ("via2", 0.2, 0.2), "m4": ("via3", 0.2, 0.2)}
@@ -33,10 +36,15 @@ def spots(low, high, size, space):
     return [(start + k * pitch) / 1000 for k in range(count)]
 
 
+MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8", "plvt": "sky130_fd_pr__pfet_01v8_lvt"}
+
+
 class Sheet:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.fingers = []  # every gate finger with its nets and its distances to the diffusion edges
+        self.units = []  # every MIM unit: capm box, top and bottom net
 
     def rect(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((nm(x1), nm(x2)))
@@ -121,9 +129,11 @@ def fets(sheet, kind, x, y, islands, below=None, above=None, gap=0.6):
 
         # gates, with one head for each run of neighbours on the same net
         lefts = [x1 + SD + k * (SD + l) for k in range(len(island[2]) // 2)]
-        for gate in lefts:
+        for k, gate in enumerate(lefts):
             sheet.rect("poly", gate, y - 0.13, gate + l, y + w + 0.11)
             gates.append((gate, gate + l))
+            sheet.fingers.append({"model": MODELS[kind], "w": w, "l": l, "nets": island[2][2 * k:2 * k + 3],
+                                  "sa": round(gate - x1, 4), "sb": round(x2 - gate - l, 4)})
         runs = []
         for k, net in enumerate(island[2][1::2]):
             if runs and runs[-1][0] == net:
@@ -146,11 +156,13 @@ def fets(sheet, kind, x, y, islands, below=None, above=None, gap=0.6):
             for col in cols:
                 sheet.rect("mcon", col, hy + 0.235, col + 0.17, hy + 0.405)
             sheet.rect("m1", cols[0] - 0.06, hy + 0.205, cols[-1] + 0.23, hy + 0.435)
-            # a diode or a dummy: its strips on the gate's net climb to the head on m1
-            for k in range(first, last + 2):
-                if nets[k] == net:
-                    sheet.rect("m1", strips[k] - 0.145, hy - 0.1, strips[k] + 0.145, hy + 0.435)
-                    sheet.rect("m1", min(strips[k], cx) - 0.145, hy + 0.205, max(strips[k], cx) + 0.145, hy + 0.435)
+            # a diode or a dummy: its strips on the gate's net climb to the head on m1, except a strip
+            # shared with a gate of another net, whose own head would sit too close
+            climbing = [k for k in range(first, last + 2) if nets[k] == net]
+            inner = [k for k in climbing if not (k == first > 0 or k == last + 1 < len(lefts))]
+            for k in inner or climbing:
+                sheet.rect("m1", strips[k] - 0.145, hy - 0.1, strips[k] + 0.145, hy + 0.435)
+                sheet.rect("m1", min(strips[k], cx) - 0.145, hy + 0.205, max(strips[k], cx) + 0.145, hy + 0.435)
             if net in above:
                 sheet.rect("m1", cx - 0.145, hy + 0.205, cx + 0.145, above[net] + 0.16)
                 sheet.rect("via1", cx - 0.075, above[net] - 0.075, cx + 0.075, above[net] + 0.075)
@@ -192,12 +204,18 @@ def resistor_marks(sheet, x1, y1, x2, y2):
     sheet.rect("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
 
 
-def mim(sheet, x, y, size, full=True):
-    """One MIM unit: capm square, with its top plate on m4 if full. The m3 bottom plate is drawn by the array."""
+def mim(sheet, x, y, size, top, bottom):
+    """One MIM unit: capm square with its m4 top plate and via3 array. The m3 bottom plate is drawn by the array."""
     sheet.rect("capm", x, y, x + size, y + size)
-    if full:
-        sheet.rect("m4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
-        sheet.cuts("via3", x + 0.42, y + 0.42, x + size - 0.42, y + size - 0.42, 0.2, 0.2)
+    sheet.units.append((x, y, size, top, bottom))
+    sheet.rect("m4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
+    sheet.cuts("via3", x + 0.42, y + 0.42, x + size - 0.42, y + size - 0.42, 0.2, 0.2)
+
+
+def fill_block(sheet, x1, y1, x2, y2):
+    """The kit's fill obstruction on every metal, so chip-level metal fill stays out."""
+    for layer in ("fillobs_m1", "fillobs_m2", "fillobs_m3", "fillobs_m4", "fillobs_m5"):
+        sheet.rect(layer, x1, y1, x2, y2)
 
 
 # FVC
@@ -223,7 +241,7 @@ def fvc(layout):
     unit, gap, x0 = 22.21, 1.2, 20.0
     cells = [(x0 + c * (unit + gap), r * (unit + gap)) for r in range(4) for c in range(3)]
     for x, y in cells:
-        mim(sheet, x, y, unit)
+        mim(sheet, x, y, unit, "sum", "vc")
     sheet.rect("m3", x0 - 0.2, -0.2, x0 + 3 * unit + 2 * gap + 0.2, 4 * unit + 3 * gap + 0.2)
     for c in range(2):
         for r in range(4):
@@ -258,10 +276,10 @@ def fvc(layout):
     sheet.label("m2", "pha1_b", lvt["pha1_b"][0], pads + 2)
 
     # FEEDBACK CAPACITOR
-    # Eight units (2 x 4) in a ring of dummies whose plates both go to vss. Magic counts m4 over
-    # the bottom plate as coupling between the plates, which would add to C_F, so each active
-    # unit has a single via3 pad facing the middle gap, and the plate A trunk runs there over no
-    # m3: the two rows have bottom plates of their own, joined on m2 round the end of the trunk.
+    # Eight units (2 x 4) in a ring of dummies whose plates both go to vss. Every unit has its full m4
+    # top plate and via3 array. m4 never crosses a gap between units, where it would couple plate A to
+    # the shared m3 bottom plate: each active unit reaches the plate A trunk in the middle gap, which
+    # has no m3, because the two rows have bottom plates of their own, joined on m2 round the trunk's end.
     size, pitch, split, xf, yf = 5.44, 7.44, 5.0, right + 5.5, 96.0
     spacing = pitch - size
     xs = [xf + c * pitch for c in range(6)]
@@ -271,11 +289,10 @@ def fvc(layout):
     for r, y in enumerate(ys):
         for c, x in enumerate(xs):
             active = 1 <= r <= 2 and 1 <= c <= 4
-            mim(sheet, x, y, size, full=not active)
+            mim(sheet, x, y, size, *(("plate_a", "plate_b") if active else ("vss", "vss")))
             if active:
-                pad = y + size - 0.26 if r == 1 else y + 0.26
-                sheet.rect("via3", x + size / 2 - 0.1, pad - 0.1, x + size / 2 + 0.1, pad + 0.1)
-                sheet.rect("m4", x + size / 2 - 0.17, pad + (0.17 if r == 2 else -0.17), x + size / 2 + 0.17, middle)
+                edge = y + size - 0.195 if r == 1 else y + 0.195
+                sheet.rect("m4", x + size / 2 - 0.25, edge, x + size / 2 + 0.25, middle)
             elif r in (0, 3):
                 # a dummy reaches its via3 row on the outer edge of the ring
                 edge = yf - 0.6 if r == 0 else top_edge + 0.6
@@ -286,19 +303,27 @@ def fvc(layout):
                 sheet.rect("m4", edge - 0.2 * (1 if c == 0 else -1), y + 0.195, x + size / 2, y + size - 0.195)
                 sheet.cuts("via3", edge - 0.1, y + 0.5, edge + 0.1, y + size - 0.5, 0.2, 0.2)
     outer = (xf - 1.0, yf - 1.0, right_edge + 1.0, top_edge + 1.0)
+
+    # Fill would couple the plates, and the switches' charge, so none goes over the array or the switch row.
+    fill_block(sheet, x0 - 0.5, yf - 1.5, outer[2], outer[3])
     hole = (xs[0] + size + 0.2, ys[0] + size + 0.2, xs[5] - 0.2, ys[3] - 0.2)
     sheet.rect("m3", outer[0], outer[1], outer[2], hole[1])
     sheet.rect("m3", outer[0], hole[3], outer[2], outer[3])
     sheet.rect("m3", outer[0], hole[1], hole[0], hole[3])
     sheet.rect("m3", hole[2], hole[1], outer[2], hole[3])
-    for y in ys[1:3]:
-        sheet.rect("m3", xs[1] - 0.2, y - 0.2, xs[4] + size + 0.2, y + size + 0.2)
+    # Each active unit has a bottom plate of its own, 0.2 um round its capm, so the edges of the m4 plates
+    # find little m3 beside them. Straps across the gaps join a row where its plate B vias land.
+    low, high = ys[1] + 0.5, ys[2] + size - 0.5
+    for y, strap in ((ys[1], low), (ys[2], high)):
+        for x in xs[1:5]:
+            sheet.rect("m3", x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
+        sheet.rect("m3", xs[1] + size, strap - 0.4, xs[4], strap + 0.4)
 
     # PLATE AND SUPPLY COLUMNS
     # m3 columns between the switches and C_F, each with a via2 onto its own rail; vss sits
     # between the two plates, and neither plate wire crosses the other.
     columns = {"plate_b": xf - 2.5, "vss": xf - 3.5, "plate_a": xf - 4.5}
-    low, high, far = ys[1] + 0.5, ys[2] + size - 0.5, xs[5] - spacing / 2
+    far = xs[5] - spacing / 2
     starts = {"plate_b": low, "vss": yf - 0.6, "plate_a": middle}
     sheet.wire("m4", columns["plate_a"], middle, xs[4] + size / 2, middle, 0.4)
     for x in xs[1:4]:
@@ -368,45 +393,68 @@ def bridge(sheet, x1, x2, y):
 
 def opamp(layout):
     sheet = Sheet(layout, "opamp")
-    pair = ["tail"]
-    for side in "abbaabba":  # common centroid, each pair of fingers sharing its drain
+    # Pairs of fingers share a drain. The order is mirror-antisymmetric, so every finger of A has a finger of B
+    # at the mirrored place with sa and sb swapped, and both sides see the same diffusion-edge stress; its
+    # centroids also coincide. Two dummies tied to tail close each end of the same diffusion.
+    ends = ["tail", "tail", "tail", "tail"]
+    pair = ["tail"] + ends
+    for side in "baababba":
         gate, drain = ("inn", "fold_a") if side == "a" else ("inp", "fold_b")
         pair += [gate, drain, gate, "tail"]
-    dummy = (20, 1, ["vdd", "vdd", "vdd"])
-    # Sinks in two rows, A BB AA over B AA BB (the second with the nsink diode at its end):
-    # five fingers a side cannot balance two rows, so the centroids sit a fifth of a row apart.
-    sinks = ["fold_a", "nsink", "vss", "nsink", "fold_b", "nsink", "vss", "nsink", "fold_a", "nsink", "vss"]
-    swapped = [{"fold_a": "fold_b", "fold_b": "fold_a"}.get(net, net) for net in sinks] + ["nsink", "nsink"]
-    # Thirteen load fingers in two islands with a tap between, to keep every diffusion near a tap
-    loads = ["out"] + ["nbias", "vss", "nbias", "out"] * 3 + ["nbias", "vss"]
-    loads_more = ["vss"] + ["nbias", "out", "nbias", "vss"] * 3
-    tails = ["vdd"] + ["pbias", "tail", "pbias", "vdd"] * 4
+    pair += ends
+    # Eight sinks a side, in pairs sharing a drain, four islands of A B or B A between dummies tied to vss,
+    # so that each island's edge stress falls equally on both sides and the islands stay within reach of
+    # their taps. The islands sit A B, B A over B A, A B, a common centroid. One dummy of 4 um already
+    # puts the first active gate 4.58 um from the edge of its diffusion.
+    def sinks(order):
+        fingers = ["vss", "vss", "vss"]
+        for side in order:
+            fingers += ["nsink", "fold_" + side, "nsink", "vss"]
+        return (7.5, 4, fingers + ["vss", "vss"])
+    # Every current mirror's fingers, its reference diode's included, sit two to an island between dummies
+    # tied to the outer strips, so each finger sees the same diffusion edges and the mirror ratios hold.
+    def unit(w, l, left, right, gates, source):
+        """Two fingers on one diffusion between dummies: left and right are their outer strips' nets."""
+        return (w, l, [left, left, left, gates[0], source, gates[1], right, right, right])
+    tail_unit = (4, 2, ["vdd", "vdd", "vdd", "pbias", "tail", "pbias", "vdd", "vdd", "vdd"])
+    load_unit = (2, 1, ["vss", "vss", "vss", "nbias", "out", "nbias", "vss", "vss", "vss"])
     drivers = ["out"] + ["n1", "vdd", "n1", "out"] * 2
 
     # Rows run from the tail up to the second stage, so that the fold, mirror and n1 wires stay short.
     # Quiet rails keep the sensitive ones (fold_a, fold_b, md, n1) apart wherever a row has enough.
+    # Taps stand between every two islands of a long row.
     rows = [
         # TAIL AND PMOS MIRRORS
-        ("p", [("tap", 4, "vdd"), (4, 2, tails), (4, 2, ["ncas", "pbias", "vdd", "pbias", "nsink"]), (4, 2, ["pbias", "pbias", "vdd"]),
+        ("p", [("tap", 4, "vdd"), tail_unit, tail_unit, ("tap", 4, "vdd"), tail_unit, tail_unit, ("tap", 4, "vdd"),
+               unit(4, 2, "pbias", "nsink", ["pbias", "pbias"], "vdd"), unit(4, 2, "ncas", "vdd", ["pbias", "vdd"], "vdd"),
                ("tap", 4, "vdd")],
          ["ncas", "nsink", "tail", "vdd"], ["pbias"]),
         # INPUT PAIR
-        ("plvt", [("tap", 20, "vdd"), dummy, (20, 1, pair), dummy, ("tap", 20, "vdd")],
+        ("plvt", [("tap", 20, "vdd"), (20, 1, pair), ("tap", 20, "vdd")],
          ["fold_b", "tail", "fold_a", "vdd"], ["inn", "inp"], 0.3),
         # FOLDED SINKS
-        ("n", [("tap", 12, "vss"), (12, 4, sinks), ("tap", 12, "vss")], ["fold_b", "vss", "fold_a"], ["nsink"]),
-        ("n", [("tap", 12, "vss"), (12, 4, swapped), ("tap", 12, "vss")], ["fold_b", "vss", "fold_a"], ["nsink"]),
-        # NMOS CASCODES AND THEIR BIAS
+        ("n", [("tap", 7.5, "vss"), sinks("ab"), ("tap", 7.5, "vss"), sinks("ba"), ("tap", 7.5, "vss")],
+         ["fold_b", "vss", "fold_a"], ["nsink"]),
+        ("n", [("tap", 7.5, "vss"), sinks("ba"), ("tap", 7.5, "vss"), sinks("ab"), ("tap", 7.5, "vss")],
+         ["fold_b", "vss", "fold_a"], ["nsink"]),
+        # NMOS CASCODES, THEIR BIAS AND THE SINKS' DIODE
+        # The diode's two fingers take the places of a sink pair in an island of the sinks' length.
         ("n", [("tap", 5, "vss"), (5, 0.5, ["md", "ncas", "fold_a", "ncas", "md"]), (5, 0.5, ["n1", "ncas", "fold_b", "ncas", "n1"]),
-               (5, 0.5, ["ncas_r", "ncas", "ncas"]), ("tap", 5, "vss")],
-         ["md", "fold_a", "vss", "fold_b", "ncas_r", "n1"], ["ncas"]),
+               (5, 0.5, ["ncas_r", "ncas", "ncas"]), ("tap", 6, "vss"),
+               (6, 4, ["vss", "vss", "vss", "nsink", "nsink", "nsink"] + ["vss"] * 7), ("tap", 6, "vss")],
+         ["md", "fold_a", "vss", "fold_b", "ncas_r", "n1"], ["ncas", "nsink"]),
         # CASCODED MIRROR, DRIVER AND ENABLE SWITCHES
         ("p", [("tap", 10, "vdd"), (10, 0.25, drivers), (6, 1, ["ma", "md", "vdd", "md", "mb"]), (5, 0.5, ["md", "pcas", "ma"]),
                (5, 0.5, ["mb", "pcas", "n1"]), (2.5, 0.5, ["pcas_r", "pcas", "pcas"]), (1, 0.15, ["pbias", "run", "vdd", "run", "pcas"]),
                (1, 0.15, ["md", "run", "vdd", "run", "n1"]), (1, 0.15, ["run_b", "run", "vdd"]), ("tap", 10, "vdd")],
          ["pbias", "run_b", "pcas", "md", "ma", "mb", "pcas_r", "vdd", "n1", "out"], ["n1", "pcas", "md", "run"]),
-        # SECOND-STAGE LOAD, BIAS MASTER, ENABLE AND WAKE SWITCHES
-        ("n", [("tap", 2, "vss"), (2, 1, loads), ("tap", 2, "vss"), (2, 1, loads_more), (2, 1, ["pbias", "nbias", "vss", "nbias", "pcas"]), (2, 1, ["ibias", "ibias", "vss"]),
+        # SECOND-STAGE LOAD
+        ("n", [("tap", 2, "vss"), load_unit, load_unit, ("tap", 2, "vss"), load_unit, load_unit, ("tap", 2, "vss"),
+               load_unit, load_unit, ("tap", 2, "vss"), load_unit, ("tap", 2, "vss")],
+         ["out", "vss"], ["nbias"]),
+        # BIAS MASTER, ITS COPIES, ENABLE AND WAKE SWITCHES
+        ("n", [("tap", 2, "vss"), unit(2, 1, "ibias", "pbias", ["ibias", "nbias"], "vss"), unit(2, 1, "pcas", "vss", ["nbias", "vss"], "vss"),
+               ("tap", 2, "vss"),
                (1, 0.15, ["ibias", "run_b", "vss", "run_b", "nbias"]), (1, 0.15, ["nsink", "run_b", "vss", "run_b", "ncas"]),
                (1, 0.15, ["ibias", "run", "nbias"]), (0.5, 0.15, ["run_b", "run", "vss"]), (2, 0.15, ["n1", "wake", "out"]),
                ("tap", 2, "vss")],
@@ -415,7 +463,7 @@ def opamp(layout):
     # m3 columns right of the rows; quiet nets sit between the sensitive ones
     order = ["tail", "fold_a", "vss", "fold_b", "nsink", "md", "pbias", "n1", "vdd", "out", "ncas", "pcas", "run",
              "run_b", "nbias", "ncas_r", "pcas_r"]
-    channel = 35.0
+    channel = 66.0
     columns = {net: channel + k for k, net in enumerate(order)}
     found, top = stack(sheet, 0, 0, rows, columns)
 
@@ -436,7 +484,7 @@ def opamp(layout):
     # Magic reads the full m4 plate as about 4% more Cc, which the phase margin allows for.
     size, yc = 22.0, top + 2.0
     sheet.rect("m3", -0.2, yc - 0.2, size + 0.2, yc + size + 0.2)
-    mim(sheet, 0, yc, size)
+    mim(sheet, 0, yc, size, "n1", "cc_r")
     sheet.wire("m4", size - 1.0, yc + size / 2, columns["n1"], yc + size / 2, 1.0)
     sheet.via(columns["n1"], yc + size / 2, "m3", "m4")
     ends["n1"] = [yc + size / 2]
@@ -461,6 +509,20 @@ def opamp(layout):
 
 # OUTPUT
 
+def table(sheet):
+    """The device table that layout/annotate.py reads: every finger with its sa and sb, and for every
+    MIM unit the m4 over its capm (area, and the m4 edges inside it), which Magic couples to the m3 plate."""
+    m4 = db.Region(sheet.cell.begin_shapes_rec(sheet.layout.layer(*LAYERS["m4"]))).merged()
+    plates = []
+    for x, y, size, top, bottom in sheet.units:
+        box = db.Region(db.Box(nm(x), nm(y), nm(x + size), nm(y + size)))
+        over = m4 & box
+        inside = over.edges() - box.edges()
+        plates.append({"top": top, "bottom": bottom, "area_um2": round(over.area() * 1e-6, 4),
+                       "edge_um": round(inside.length() * 1e-3, 4)})
+    return {"cell": sheet.cell.name, "fingers": sheet.fingers, "plates": plates}
+
+
 def picture(path, png):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -476,15 +538,23 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("build/layout"))
     parser.add_argument("--png", type=Path, help="also render each cell into this folder")
     args = parser.parse_args()
-    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "bare").mkdir(parents=True, exist_ok=True)
     for draw in (fvc, opamp):
         layout = db.Layout()
         layout.dbu = 0.001
         sheet = draw(layout)
         gds = args.out / f"{sheet.cell.name}.gds"
         layout.write(str(gds))
+        (args.out / f"{sheet.cell.name}.devices.json").write_text(json.dumps(table(sheet), indent=1) + "\n")
         if args.png:
             picture(gds, args.png / f"layout_{sheet.cell.name}.png")
+
+        # Magic drops every fringe and sidewall capacitance under the fill obstruction layers, so the
+        # project's own netlist is extracted from a copy without them.
+        for name, spec in LAYERS.items():
+            if name.startswith("fillobs"):
+                layout.clear_layer(layout.layer(*spec))
+        layout.write(str(args.out / "bare" / gds.name))
 
 
 if __name__ == "__main__":

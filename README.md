@@ -24,8 +24,8 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the wh
 | multivibrator | circuits/multivibrator.spice | lvt NMOS cross-coupled pair, 1 pF MIM C_T, NMOS diode clamps, start-up hold |
 | tails | circuits/tails.spice | I_top as V_GS/R of an lvt device less a fixed part from ibias, less an NMOS V-to-I on vc, RC filter on the tails' gate line, two matched NMOS tails |
 | fvc_phases | circuits/fvc_phases.spice | FVC phase generator (non-overlapping plate B phases, lagging plate A phases, soft and finish dump), reset hold with its wake delay |
-| fvc | circuits/fvc.spice | drawn: 8-unit C_F array in a dummy ring, flip switches, 200 kΩ R, 12 pF C_int array, reset switches |
-| opamp | circuits/opamp.spice | drawn: interdigitated lvt PMOS pair folded into NMOS sinks, PMOS second stage, Miller compensation, bias master, wake switch |
+| fvc | circuits/fvc.spice | drawn: 8-unit C_F array in a dummy ring, full m4 top plates, a bottom plate for each unit and metal fill obstruction, flip switches, 200 kΩ R, 12 pF C_int array, reset switches |
+| opamp | circuits/opamp.spice | drawn: lvt PMOS pair in a mirror-antisymmetric common-centroid order with two dummies at each end of its diffusion, folded into NMOS sinks in balanced islands, PMOS second stage, Miller compensation, bias master, wake switch; every mirror's reference in the same dummied islands as its copies |
 | output_buffer | circuits/output_buffer.spice | lvt-loaded comparator, separate drivers for the FVC clock and the pad |
 | monoloop_analog | circuits/monoloop_analog.spice | the blocks joined |
 | por | circuits/por.spice | power-on reset: a slow PMOS-charged ramp and a Schmitt trigger, por_n low until 2 to 10 µs after the supply is up |
@@ -87,7 +87,7 @@ The decks with the product top (function, disable, power-up) run at reltol 1e-4 
 
 `make sim BENCH=accuracy CORNER=slow` runs one bench at one corner. `make decks` writes the loop benches again from benches/make_decks.py.
 
-`make layout` draws the fvc and opamp cells into build/layout/ with layout/core.py, and `make layout-png` also writes the pictures doc/layout_fvc.png and doc/layout_opamp.png. `make test` draws them first, because both configurations read the GDS.
+`make layout` draws the fvc and opamp cells into build/layout/ with layout/core.py, and `make layout-png` also writes the pictures doc/layout_fvc.png and doc/layout_opamp.png. It then extracts a copy of each cell without the fill obstruction layers with Magic (`signoff extract layout/extract.toml`), because Magic drops the fringe capacitance under them, and layout/annotate.py writes the netlists that every bench simulates (build/layout/*.pex.spice): Magic's, with each finger's sa and sb from the device table that layout/core.py writes, and without the coupling that Magic counts through the MIM top plates. The fvc keeps that coupling across C_int, because signoff takes a netlist of the project's own only when it holds at least half of Magic's capacitance (signoff/pending, cint_plate_coupling). `make test` draws them first, because both configurations read the GDS.
 
 `make flow` runs the control logic through the stock OpenROAD flow (sky130hd, slow and fast corners with a 5 % derate) and writes its routed netlist to circuits/monoloop_ctrl.spice. The ctrl_flow bench runs the same flow in CI and fails when the committed netlist differs from the flow's result. `tb/run.sh bench` and `tb/run.sh reset` run the logic's self-checking bench and its reset test in Icarus.
 
@@ -99,7 +99,7 @@ The decks with the product top (function, disable, power-up) run at reltol 1e-4 
 
 ## Sign-off
 
-The project needs the `signoff` command, which is the project's sign-off tool. It runs the benches at the typical, slow and fast corners, with a fixed-seed mismatch run where matching matters, and holds each figure to the limits locked in signoff/monoloop.limits.toml (configuration signoff/monoloop.toml, kind models). The drawn core has its own configuration, signoff/core.toml (kind analog, limits locked in signoff/core.limits.toml), which asks for zero DRC errors, an LVS match and the op-amp's phase margin on the extracted core. Both carry planted faults from tests/faults/ that must be caught. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. It lists every unmet row and every part not built yet.
+The project needs the `signoff` command, which is the project's sign-off tool. It runs the benches at the typical, slow and fast corners, with a fixed-seed mismatch run where matching matters, and holds each figure to the limits locked in signoff/monoloop.limits.toml (configuration signoff/monoloop.toml, kind models). The drawn core has its own configuration, signoff/core.toml (kind analog, limits locked in signoff/core.limits.toml), which asks for zero DRC errors, an LVS match, the op-amp's phase margin on the extracted core and the extracted fvc's charge error a cycle (fvc_charge, within 0.73 %, doc/notes/fvc-charge-row.md). Both carry planted faults from tests/faults/ that must be caught. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. It lists every unmet row and every part not built yet.
 
 Corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -108,7 +108,7 @@ Corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitor
 - circuits/ holds the blocks and the two top levels. circuits/monoloop_ctrl.spice is generated by flow/run.py.
 - rtl/ holds the control logic, tb/ its Icarus benches, and flow/ its OpenROAD flow script and constraints.
 - model/ holds the loop model and its command bench.
-- layout/core.py draws the fvc and opamp cells.
+- layout/core.py draws the fvc and opamp cells and writes their device tables, layout/extract.toml has Magic extract the copies without fill obstruction, and layout/annotate.py turns Magic's netlists into the ones that the benches simulate.
 - benches/ holds the ngspice decks and the Python that turns their waveforms into figures (measure.py, post.py). The loop decks are written by make_decks.py.
 - signoff/ holds the two configurations, the locked limits and the pending list. signoff/sequence.part.toml holds the disable and power-up benches and rows, which signoff/monoloop.toml includes ahead of the locked limits so that the disable deck starts earlier. `make test` skips it as a configuration of its own.
 - tests/ holds the pytest tests, and tests/faults/ the planted faults.

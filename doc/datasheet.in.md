@@ -73,7 +73,7 @@ The rows that read a settled frequency (accuracy, linearity, mismatch, tempco, s
 
 ## Layout
 
-The drawn core is the FVC (C_F array with its dummy ring, flip switches, R and C_int) and the integrator op-amp (interdigitated lvt input pair with end dummies). Their DRC, LVS and extraction results are in the core column of the sign-off checks, and core_pm above is the phase margin on the extracted core.
+The drawn core is the FVC (eight C_F units in a ring of dummies, each unit with its full m4 top plate and its own bottom plate, the kit's metal fill obstruction over the array and the switch row, flip switches, R and C_int) and the integrator op-amp (an lvt input pair of eight fingers a side in a mirror-antisymmetric common-centroid order with two dummies at each end of its diffusion, sinks in four balanced islands with dummies, and every current mirror's reference drawn in the same two-finger islands as its copies). Every bench simulates the project's own extracted netlist, which gives each finger its distances to the diffusion edges and leaves out the coupling that Magic counts through the MIM top plates, except across C_int. Their DRC, LVS and extraction results are in the core column of the sign-off checks, and core_pm above is the phase margin on the extracted core.
 
 ![fvc layout](layout_fvc.png)
 

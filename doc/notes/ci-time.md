@@ -179,3 +179,7 @@ The table gives the wall time of each bench's runs from their run folders, summe
 The function, settle, startup and power-up decks did not change, yet they took 104 wall-minutes summed here against 152 in the run of 6aea116 (the last run with such a table, with the same decks), so part of the gain between the two whole runs comes from the load on the cores and not from the decks. The side-by-side pairs of attempt 6 are the measure of each lever. The planted faults took 372 s after the rows. Every figure of the run lies within 0.02 % of the run of af1d77a: accuracy 0.0932 % (was 0.1011), linearity 0.0348 % (0.0371), mismatch sigma 0.0289 MHz (0.0290), tempco 0.0467 % (0.0455), supply 0.0877 % (0.0950), current 226.7 uA (226.8), model 0.0642 % (0.0721), and function, settle, ringing, startup and the sequence rows as before to the digit.
 
 The product top's three decks are now about a third of the CPU and hold the critical path (function at slow, 22 min). Their logic's kit cells are about nine tenths of their CPU (doc/notes/pad-edge-count.md), which no tolerance setting removes. On 2 cores this run would take about 160 minutes, past CI's 120.
+
+## The drawn core with its stress dummies
+
+The op-amp now has 48 dummy fingers on the diffusions of its pair, sinks and mirrors (doc/notes/diffusion-edge-stress.md), and Magic extracts each as a transistor whose terminals are all one net. With them as extracted, one loop run of the current bench at tt took 146.9 CPU-s against 124.8 CPU-s for the old layout (scratch runs side by side, extracted core), 18 % more. layout/annotate.py now merges the shorted dummies of each net, bulk and length into one instance with their widths and junctions summed, which changes no node: the same run then took 122.4 CPU-s. The whole CI run of this change is quoted in the README.

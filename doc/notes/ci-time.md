@@ -183,3 +183,10 @@ The product top's three decks are now about a third of the CPU and hold the crit
 ## The drawn core with its stress dummies
 
 The op-amp now has 48 dummy fingers on the diffusions of its pair, sinks and mirrors (doc/notes/diffusion-edge-stress.md), and Magic extracts each as a transistor whose terminals are all one net. With them as extracted, one loop run of the current bench at tt took 146.9 CPU-s against 124.8 CPU-s for the old layout (scratch runs side by side, extracted core), 18 % more. layout/annotate.py now merges the shorted dummies of each net, bulk and length into one instance with their widths and junctions summed, which changes no node: the same run then took 122.4 CPU-s. The whole CI run of this change is quoted in the README.
+
+The clean-clone CI run of d7e8fd1 (2026-12-26), the first with the drawn core's stress dummies, its own netlists and the fvc_charge row, took 360.6 CPU-minutes and 69.3 min, against 319.8 CPU-minutes and 50.9 min for the run of 01aa1ce. Two causes are known, and neither was measured apart in a run of its own:
+
+- The core configuration now runs fvc_block at three corners at reltol 1e-4 (doc/notes/fvc-charge-row.md), and its two layout faults rerun it, about 4 minutes of its 6.
+- The machine ran three other simulation jobs beside CI for most of the run, at a load average of about 10 on 8 cores, which lengthens the wall time and, through shared cores and caches, also the CPU time.
+
+The loop decks themselves did not grow: one loop run of the current bench took 122.4 CPU-s against 124.8 CPU-s on the old layout (above).

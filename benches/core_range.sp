@@ -24,42 +24,43 @@ Xpad clk_pad 0 0 vddb vddb pad_out sky130_fd_sc_hd__clkbuf_4
 Cpad clk_pad 0 50f
 
 * FVC REPLICAS
-* R sized for 200 kOhm at typical (w = 1 um until the FVC fixes its geometry), C_F as eight 62.5 fF units
-Vres res_top 0 dc 1.0
-Xres res_top 0 0 sky130_fd_pr__res_high_po w=1 l=613.6
-Vcap cap_top 0 dc 0 ac 1
-Xcf1 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-Xcf2 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-Xcf3 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-Xcf4 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-Xcf5 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-Xcf6 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-Xcf7 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-Xcf8 cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+* The loop's own R segments and C_F units, so that the lock points follow the fvc's geometry
+.include benches/replica.inc
 
 .control
 set num_threads=1
-save clk_pad vdd vres#branch vcap#branch
+save clk_pad vdd vrrep#branch vcrep#branch
 
 * REPLICA R AND C
+* R is taken at each end of the control range, as the loop decks take it at their own control voltage.
+alter vrrep dc = 1.0
 op
 let half = 0.5*v(vdd)
 let supply = v(vdd)
-let r_rep = -1.0/i(vres)
+let r_hi = -1.0/i(vrrep)
 set half = "$&half"
 set supply = "$&supply"
-set r_rep = "$&r_rep"
+set r_hi = "$&r_hi"
+alter vrrep dc = 0.2
+op
+let r_lo = -0.2/i(vrrep)
+set r_lo = "$&r_lo"
 ac lin 1 1meg 1meg
-let c_rep = imag(-i(vcap))/(2*pi*1e6)
+let c_rep = imag(-i(vcrep))/(2*pi*1e6)
 let c_rep_real = real(c_rep)
 set c_rep = "$&c_rep_real"
 setplot const
-let r_kohm = $r_rep/1e3
+let r_kohm = $r_hi/1e3
+let r_lo_kohm = $r_lo/1e3
 let c_f_pf = $c_rep*1e12
-let f_lock_hi = 1.0/($r_rep*$c_rep*1.0)/1e6
-let f_lock_lo = 0.2/($r_rep*$c_rep*1.0)/1e6
-print r_kohm c_f_pf f_lock_hi f_lock_lo
+let f_lock_hi = 1.0/($r_hi*$c_rep*1.0)/1e6
+let f_lock_lo = 0.2/($r_lo*$c_rep*1.0)/1e6
+print r_kohm r_lo_kohm c_f_pf f_lock_hi f_lock_lo
 if r_kohm <= 0
+  echo "ERROR: replica resistor gave no current"
+  quit 1
+end
+if r_lo_kohm <= 0
   echo "ERROR: replica resistor gave no current"
   quit 1
 end
@@ -70,32 +71,54 @@ end
 
 * TUNING CURVE
 * Ten periods of clk_pad after 2 us, which cover the settling of the tails' gate-line filter. Rising
-* edges after 2 us are counted first, and a point with fewer than 12 in the last 10 us is taken as
-* stopped (f = 0), which is expected at the top of the vc range. The count keeps meas from failing
-* there.
-let vcs = vector(9)
-compose vcs values 0 0.3 0.5 0.65 0.8 0.95 1.1 1.25 1.4
+* edges after the wait are counted first. A point with fewer than 12 in the first 12 us runs again
+* for 40 us with an 8 us wait, because near the floor the period is up to 5 us and the gate line
+* takes several us to settle at that current. The period is then taken over the edges there are,
+* and a point with fewer than 3 is taken as stopped (f = 0). The count keeps meas from failing
+* there. The last point is the floor, with vc at the supply, as far as the integrator can drive it.
+let vcs = vector(10)
+compose vcs values 0 0.3 0.5 0.65 0.8 0.95 1.1 1.25 1.4 0
 let npts = length(vcs)
+let vcs[npts-1] = $supply
 let fmhz = vector(npts)*0
 let k = 0
 while k < npts
   let vnow = vcs[k]
   alterparam vc_v = $&vnow
-  reset
-  tran 0.5n 12u 0 1n
-  let above = v(clk_pad) gt $half
-  let last = length(above) - 1
-  let prior = length(above) - 2
-  let now_high = above[1,$&last]
-  let was_high = above[0,$&prior]
-  let settled = time[1,$&last] gt 2u
-  let rises = now_high*(1 - was_high)*settled
-  let edges = mean(rises)*length(rises)
-  if edges >= 12
+  set stop_text = 12u
+  set wait_text = 2u
+  let tries = 0
+  while tries < 2
+    reset
+    tran 0.5n $stop_text 0 1n
+    let above = v(clk_pad) gt $half
+    let last = length(above) - 1
+    let prior = length(above) - 2
+    let now_high = above[1,$&last]
+    let was_high = above[0,$&prior]
+    let settled = time[1,$&last] gt $wait_text
+    let rises = now_high*(1 - was_high)*settled
+    let edges = mean(rises)*length(rises)
+    let tries = tries + 1
+    if edges >= 12
+      let tries = 2
+    else
+      if tries < 2
+        destroy all
+        set stop_text = 40u
+        set wait_text = 8u
+      end
+    end
+  end
+  if edges >= 3
+    let final = edges
+    if edges >= 12
+      let final = 11
+    end
     let t_start = -1
     let t_stop = -1
-    meas tran t_start when v(clk_pad)=$half rise=1 td=2u
-    meas tran t_stop when v(clk_pad)=$half rise=11 td=2u
+    meas tran t_start when v(clk_pad)=$half rise=1 td=$wait_text
+    meas tran t_stop when v(clk_pad)=$half rise=$&final td=$wait_text
     if t_start <= 0
       echo "ERROR: edge measure failed at vc = $&vnow"
       quit 1
@@ -104,16 +127,18 @@ while k < npts
       echo "ERROR: edge measure failed at vc = $&vnow"
       quit 1
     end
-    let fmhz[k] = 10/(t_stop - t_start)/1e6
+    let fmhz[k] = (final - 1)/(t_stop - t_start)/1e6
   end
   let fnow = fmhz[k]
   echo "point vc = $&vnow f_mhz = $&fnow"
   destroy all
   let k = k + 1
 end
+let floor_mhz = fmhz[npts-1]
 
 * LOCKED POINTS BY INTERPOLATION
-* The curve falls with vc, so the first segment that brackets a frequency gives its vc.
+* The curve falls with vc, so the first segment that brackets a frequency gives its vc. A segment
+* that ends on a stopped point brackets nothing, because the core does not run there.
 let vc_hi = -1
 let vc_lo = -1
 let k = 0
@@ -123,14 +148,18 @@ while k < npts - 1
   if vc_hi < 0
     if fa >= f_lock_hi
       if fb < f_lock_hi
-        let vc_hi = vcs[k] + (f_lock_hi - fa)*(vcs[k+1] - vcs[k])/(fb - fa)
+        if fb > 0
+          let vc_hi = vcs[k] + (f_lock_hi - fa)*(vcs[k+1] - vcs[k])/(fb - fa)
+        end
       end
     end
   end
   if vc_lo < 0
     if fa >= f_lock_lo
       if fb < f_lock_lo
-        let vc_lo = vcs[k] + (f_lock_lo - fa)*(vcs[k+1] - vcs[k])/(fb - fa)
+        if fb > 0
+          let vc_lo = vcs[k] + (f_lock_lo - fa)*(vcs[k+1] - vcs[k])/(fb - fa)
+        end
       end
     end
   end
@@ -155,11 +184,14 @@ let headroom_v = $supply - vc_lo
 let f_clamp_mhz = fmhz[0]
 let clamp_ratio = f_clamp_mhz/f_lock_hi
 let kv_mhz_per_v = (f_lock_hi - f_lock_lo)/(vc_lo - vc_hi)
+let floor_ratio = floor_mhz/f_lock_lo
 print vc_top_v
 print headroom_v
 print clamp_ratio
 print f_clamp_mhz
 print kv_mhz_per_v
+print floor_mhz
+print floor_ratio
 .endc
 
 .end

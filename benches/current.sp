@@ -1,12 +1,18 @@
-monoloop supply current at 1.0 V control
+monoloop supply current at 1.0 V control, with the logic and the power-on reset
 * Written by benches/make_decks.py, do not edit.
 
 * Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 %. 1e-3 left
 * 0.46 % of numerical cycle-to-cycle scatter, which the ringing figure would read
 * as ringing.
-* trtol 3 scatters single periods about half as much as the default, so that a
-* window of 22 cycles passes the halves check.
-.option reltol=3e-4 trtol=3
+* Decks with the logic's kit cells keep reltol at 1e-4 with the default trtol. The
+* kit cells' nodes hold a few fC, so at 3e-4 one step could span the clock tree and
+* the count's flip-flops took wrong states at fast (doc/notes/function-fast-count.md,
+* doc/notes/pad-edge-count.md).
+.option reltol=1e-4 trtol=7
+
+* KLU solves the product top's matrix in about 12 % less time than the default
+* sparse solver, with clk_out edges within 70 ps over 6 us (function deck, tt).
+.option klu
 
 .include benches/sources.inc
 .include benches/replica.inc
@@ -20,7 +26,22 @@ Btemp tsense 0 V=temper
 Vcorner corner_supply 0 {vdd}
 
 Xdut vdd 0 run vctrl vref ibias vref clock monoloop_analog
-Xload vddb 0 clock pad_load
+
+* logic, power-on reset and en_late on the IP's supply, clocked by the loop
+Xpor vdd 0 por_n por
+Xlate vdd 0 en_logic en_late en_late
+Xctrl clock en_logic en_late por_n run_logic ready clk_out vdd 0 monoloop_ctrl
+Cwire clock 0 50f ; wire to the logic, as in pad_load.inc
+
+* The logic's enable is low through the operating point, so that every register
+* starts from its clear, and rises at 10 ns.
+Ven_logic en_logic_src 0 pwl(0 0 10n 0 11n {vsup})
+Xen_logic en_logic_src 0 0 vddb vddb en_logic sky130_fd_sc_hd__buf_2
+
+* customer load on clk_out: a kit clock buffer and 50 fF
+Cready ready 0 50f
+Xload clk_out 0 0 vddb vddb customer sky130_fd_sc_hd__clkbuf_4
+Cload clk_out 0 50f
 
 * Lock preset: run high from the operating point, vc on the reference level, and a
 * source for the charge that moves vc to the lock (control section)
@@ -32,7 +53,7 @@ Iinj 0 xdut.sum dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clock) v(vdd) v(tsense) v(corner_supply) v(xdut.vc) i(Vdd) i(Vref) i(Vctrl)
+save v(clock) v(vdd) v(tsense) v(corner_supply) v(xdut.vc) i(Vdd) i(Vref) i(Vctrl) v(clk_out)
 let enable = 0
 set tags = ( v1p0 )
 let controls = vector(2)
@@ -172,6 +193,21 @@ while k < 1
   resume
   delete all
   let from = enable + $wait_text
+  let last = length(time) - 1
+  let prior = last - 1
+  let inside = time[1,$&last] gt from
+  let out_high = v(clk_out) gt half
+  let clock_high = v(clock) gt half
+  let out_rises = out_high[1,$&last] * (1 - out_high[0,$&prior]) * inside
+  let clock_rises = clock_high[1,$&last] * (1 - clock_high[0,$&prior]) * inside
+  let out_edges = mean(out_rises) * length(out_rises)
+  let clock_edges = mean(clock_rises) * length(clock_rises)
+  print out_edges
+  print clock_edges
+  if out_edges < clock_edges - 1
+    echo "ERROR: clk_out missed clock edges in the window"
+    quit 1
+  end
   meas tran i_vdd avg i(Vdd) from=$&from to=$tstop_text
   meas tran i_vref avg i(Vref) from=$&from to=$tstop_text
   meas tran i_vctrl avg i(Vctrl) from=$&from to=$tstop_text

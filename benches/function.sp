@@ -4,10 +4,10 @@ monoloop whole circuit from enable at 0.6 V control
 * Against reltol 1e-4, 3e-4 moved the frequency at 0.6 V by 0.004 %. 1e-3 left
 * 0.46 % of numerical cycle-to-cycle scatter, which the ringing figure would read
 * as ringing.
-* The product top carries the logic's kit cells and keeps reltol at 1e-4 with the
-* default trtol. The kit cells' nodes hold a few fC, so at 3e-4 one step could span
-* the clock tree and the count's flip-flops took wrong states at fast
-* (doc/notes/function-fast-count.md, doc/notes/pad-edge-count.md).
+* Decks with the logic's kit cells keep reltol at 1e-4 with the default trtol. The
+* kit cells' nodes hold a few fC, so at 3e-4 one step could span the clock tree and
+* the count's flip-flops took wrong states at fast (doc/notes/function-fast-count.md,
+* doc/notes/pad-edge-count.md).
 .option reltol=1e-4 trtol=7
 
 * KLU solves the product top's matrix in about 12 % less time than the default

@@ -130,8 +130,9 @@ BENCHES = {
     },
     "current": {
         "preset": True,
-        "title": "monoloop supply current at 1.0 V control",
+        "title": "monoloop supply current at 1.0 V control, with the logic and the power-on reset",
         "current": True,
+        "logic": True,
         "runs": [("v1p0", 1.0, None, None, None)],
     },
 }
@@ -160,6 +161,35 @@ Xdut vdd 0 run vctrl vref ibias vref clock monoloop_analog
 Xload vddb 0 clock pad_load
 """
 
+# The logic and the POR draw from vdd as in the product, while the loop's run comes from
+# the bench, so that the lock preset still starts it from the operating point. The logic's
+# own run output is left open.
+TOP_LOGIC = """\
+Xdut vdd 0 run vctrl vref ibias vref clock monoloop_analog
+
+* logic, power-on reset and en_late on the IP's supply, clocked by the loop
+Xpor vdd 0 por_n por
+Xlate vdd 0 en_logic en_late en_late
+Xctrl {ctrl} monoloop_ctrl
+Cwire clock 0 50f ; wire to the logic, as in pad_load.inc
+
+* The logic's enable is low through the operating point, so that every register
+* starts from its clear, and rises at 10 ns.
+Ven_logic en_logic_src 0 pwl(0 0 10n 0 11n {{vsup}})
+Xen_logic en_logic_src 0 0 vddb vddb en_logic sky130_fd_sc_hd__buf_2
+
+* customer load on clk_out: a kit clock buffer and 50 fF
+Cready ready 0 50f
+Xload clk_out 0 0 vddb vddb customer sky130_fd_sc_hd__clkbuf_4
+Cload clk_out 0 50f
+"""
+
+# Ports in the order of the .subckt line of circuits/monoloop_ctrl.spice, which
+# circuits/monoloop.spice follows too. A port added to the logic must be added here.
+CTRL_PORTS = ("clk", "en", "en_late", "por_n", "run", "ready", "clk_out", "vdd", "vss")
+LOGIC_NETS = {"clk": "clock", "en": "en_logic", "en_late": "en_late", "por_n": "por_n", "run": "run_logic",
+              "ready": "ready", "clk_out": "clk_out", "vdd": "vdd", "vss": "0"}
+
 TOP_PRESET = """\
 * Lock preset: run high from the operating point, vc on the reference level, and a
 * source for the charge that moves vc to the lock (control section)
@@ -185,10 +215,10 @@ KLU = """\
 """
 
 PRODUCT_TOLERANCE = """\
-* The product top carries the logic's kit cells and keeps reltol at 1e-4 with the
-* default trtol. The kit cells' nodes hold a few fC, so at 3e-4 one step could span
-* the clock tree and the count's flip-flops took wrong states at fast
-* (doc/notes/function-fast-count.md, doc/notes/pad-edge-count.md).
+* Decks with the logic's kit cells keep reltol at 1e-4 with the default trtol. The
+* kit cells' nodes hold a few fC, so at 3e-4 one step could span the clock tree and
+* the count's flip-flops took wrong states at fast (doc/notes/function-fast-count.md,
+* doc/notes/pad-edge-count.md).
 .option reltol=1e-4 trtol=7
 
 """ + KLU
@@ -368,8 +398,27 @@ INIT = """\
   alterparam init_share = $&share
 """
 
+# clk_out must pass every clock edge of the window, so a gate that opened late or
+# closed again cannot lower the figure unseen.
+CLK_OUT_CHECK = """\
+  let last = length(time) - 1
+  let prior = last - 1
+  let inside = time[1,$&last] gt from
+  let out_high = v(clk_out) gt half
+  let clock_high = v(clock) gt half
+  let out_rises = out_high[1,$&last] * (1 - out_high[0,$&prior]) * inside
+  let clock_rises = clock_high[1,$&last] * (1 - clock_high[0,$&prior]) * inside
+  let out_edges = mean(out_rises) * length(out_rises)
+  let clock_edges = mean(clock_rises) * length(clock_rises)
+  print out_edges
+  print clock_edges
+  if out_edges < clock_edges - 1
+    echo "ERROR: clk_out missed clock edges in the window"
+    quit 1
+  end
+"""
+
 CURRENT = """\
-  let from = enable + $wait_text
   meas tran i_vdd avg i(Vdd) from=$&from to=$tstop_text
   meas tran i_vref avg i(Vref) from=$&from to=$tstop_text
   meas tran i_vctrl avg i(Vctrl) from=$&from to=$tstop_text
@@ -409,12 +458,21 @@ def deck(name, spec):
         shares = {"vss": 0, "vdd": 1}
         tables.append(vector("inits", [shares[run[4]] for run in runs]))
     product = spec.get("top") == "monoloop"
+    logic = spec.get("logic", False)
     preset = spec.get("preset", False)
     if preset and (product or moves_init or "stop" in spec):
         raise SystemExit(f"make_decks.py: {name} cannot start near lock and from enable at once")
-    tolerance = PRODUCT_TOLERANCE if product else START_TOLERANCE if "stop" in spec else LOOP_TOLERANCE
+    if product and logic:
+        raise SystemExit(f"make_decks.py: {name} holds the logic in the product top already")
+    tolerance = (PRODUCT_TOLERANCE if product or logic else
+                 START_TOLERANCE if "stop" in spec else LOOP_TOLERANCE)
     text = HEADER.format(title=spec["title"], tolerance=tolerance) + "\n"
-    text += TOP_PRODUCT if product else TOP_INIT if moves_init else TOP_ANALOG
+    if product:
+        text += TOP_PRODUCT
+    elif logic:
+        text += TOP_LOGIC.format(ctrl=" ".join(LOGIC_NETS[port] for port in CTRL_PORTS))
+    else:
+        text += TOP_INIT if moves_init else TOP_ANALOG
     if preset:
         text += "\n" + TOP_PRESET
     if preset:
@@ -431,6 +489,11 @@ def deck(name, spec):
     saves = " v(xdut.vc)" if preset else ""
     if spec.get("current"):
         saves += " i(Vdd) i(Vref) i(Vctrl)"
+    if logic:
+        saves += " v(clk_out)"
+    measure = ""
+    if spec.get("current"):
+        measure = "  let from = enable + $wait_text\n" + (CLK_OUT_CHECK if logic else "") + CURRENT
     text += "\n" + CONTROL.format(
         saves=saves,
         enable=0 if preset else "0.5e-6",
@@ -439,7 +502,7 @@ def deck(name, spec):
         count=len(runs),
         init=INIT.rstrip("\n") if moves_init else "",
         transient=transient,
-        measure=CURRENT if spec.get("current") else "",
+        measure=measure,
         record="$preset_text" if preset else "",
     )
     return text

@@ -11,6 +11,7 @@ from measure import MeasureError  # noqa: E402
 
 SPAN_HZ = 8e6            # 2 to 10 MHz
 SETTLE_WINDOW = 10e-6
+FLOOR_WINDOW = 5e-6       # clk_pad edges counted before en falls with the control at 0 V
 
 
 def edges_of(folder, run):
@@ -173,6 +174,26 @@ def disable(folder, runs):
             "phase_gap_pct": measure.largest_phase_gap(phases) * 100}
 
 
+def vctrl_zero(folder, runs):
+    """Disable with the control input at 0 V: the core still running at its floor, then the way down."""
+    need(runs, 1, "vctrl_zero")
+    run = runs[0]
+    waves = measure.read_waves(Path(folder) / f"wave_{run['tag']}.txt")
+    result = measure.disable_run(waves, run["vdd"])
+    pad_rises = measure.rising_edges(waves["time"], waves["v(xdut.clk_pad)"], run["vdd"] / 2)
+    before = pad_rises[(pad_rises > result["en_fall"] - FLOOR_WINDOW) & (pad_rises <= result["en_fall"])]
+    if result["run_fall"] is None:
+        raise MeasureError("run did not fall once after en fell")
+    print(f"# {len(before)} clk_pad edges in the {FLOOR_WINDOW * 1e6:g} us before en fell, "
+          f"{result['pulses']} clk_out pulses after it, run fell "
+          f"{(result['run_fall'] - result['en_fall']) * 1e6:.3f} us after it")
+    return {"pad_edges_before": len(before),
+            "pulses": result["pulses"],
+            "min_pulse_pct": min(result["high_pct"]),
+            "stopped": int(result["stopped"]),
+            "run_fall_us": (result["run_fall"] - result["en_fall"]) * 1e6}
+
+
 def powerup(folder, runs):
     """Reset, release and clock opening from a supply ramp with en high."""
     need(runs, 1, "powerup")
@@ -192,6 +213,7 @@ FIGURES = {
     "startup": startup,
     "disable": disable,
     "powerup": powerup,
+    "vctrl_zero": vctrl_zero,
 }
 
 

@@ -44,8 +44,8 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clock) v(ready) v(xdut.clk_pad) v(xdut.run) v(xdut.por_n)
 
-* por_n rises about 4.8 us after the ramp at tt, the hold takes 1.6 us and
-* clk_out opens 8 edges of 100 ns later, so 21 us leaves about five clk_out cycles.
+* por_n rises about 6.1 us after the ramp at tt (por_block), the hold takes 1.6 us
+* and clk_out opens 8 edges of 100 ns later, so 21 us leaves about 15 clk_out cycles.
 tran 0.5n 21u
 wrdata wave_powerup.txt v(vdd) v(clock) v(ready) v(xdut.clk_pad) v(xdut.run) v(xdut.por_n)
 let supply = v(vdd)[length(v(vdd)) - 1]

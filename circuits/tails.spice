@@ -13,7 +13,7 @@ Xrdeg vdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=92 ; about 93 kOhm
 * I_vi is turned around by a PMOS mirror and sourced into the difference node, against I_top sunk
 * there. With the V-to-I sinking straight from that node, its degeneration drop would hold the node
 * above the tail threshold and leave a floor of 2 to 4 MHz. Here the node rises to vdd once I_vi
-* exceeds I_top, and the tail current falls smoothly to zero.
+* exceeds I_top, and the tail current falls smoothly to the floor below.
 Xvi_diode vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom at slow
 Xvi_copy diff vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -29,6 +29,13 @@ Xsub_copy diff pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 nf=1 ad=0.464 
 Xvgs vgs_x vgs_y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.45 to 0.53 V over the corners, area for flicker
 Xfollow diff vgs_x vgs_y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps vgs_x 0.39 V below vdd at slow
 Xrvgs vgs_y vss vss sky130_fd_pr__res_high_po w=0.35 l=63 ; about 64 kOhm, clamp 19.5 MHz at fast
+
+* FLOOR
+* A fixed 0.1 uA from the reference unit enters the tails' diode past the difference, so the core
+* keeps running at 0.2 to 0.9 MHz over the corners once I_vi exceeds I_top. With vctrl at 0 V the
+* integrator drives vc to the supply, and without the floor the core stopped there for good.
+Xfloor floor_sw pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1/48 of the unit
+Xfloor_sw ngate run_b floor_sw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off while run is low
 
 * DIFFERENCE I_TOP - I_VI
 Xdiff_diode diff diff vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

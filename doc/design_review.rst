@@ -11,6 +11,8 @@ from running the block benches at the crossings of the ranges. Cases 29 to 34
 cover the control logic and the power-on reset, and cases 35 and 36 the CI time
 of the whole circuit with its logic. Cases 37 to 43 come from a review of the drawn
 core against the kit's models, and from the more faithful extracted netlist that it led to.
+Cases 44 to 51 come from a review of the control logic, the power-on reset and
+the product top as a microcontroller integrates them.
 
 .. list-table::
    :header-rows: 1
@@ -401,4 +403,96 @@ core against the kit's models, and from the more faithful extracted netlist that
      - misleads a user
      - Both say what is drawn now.
      - README.md, doc/datasheet.in.md
-
+   * - 44
+     - The power-on reset had no supply threshold. On a 1 ms ramp from 0 V it
+       released por_n at 1.13 V (tt), 1.16 V (slow) and 1.02 V (fast), and a
+       dip from the supply to 1.0 V for 20 us left por_n high (por_block,
+       schematic, cell of d7e8fd1).
+     - the loop starts and ready can rise below the lowest specified supply;
+       a brown-out does not reset the IP
+     - The reset compares the supply with itself (an lvt divider to vdd/3
+       against a hvt PMOS and an NMOS), with about 100 mV of hysteresis, a
+       delay ramp, and a capacitive path that catches fast drops. On a 1 ms
+       ramp it releases at 1.45, 1.55 and 1.27 V, each at least 170 mV above
+       the lowest supply at which the loop still locks within 1 % (1.20 V or
+       less, 1.30 V and 1.10 V or less, scratch supply runs, extracted core),
+       falls at 1.35, 1.42 and 1.18 V, and resets on the dip at every corner.
+     - por_block at every corner: por_release, por_delay, por_release_1ms*,
+       por_release_100us_*, por_fall, por_hysteresis, por_chatter, por_dip,
+       por_low, por_idle (doc/notes/por-threshold.md)
+   * - 45
+     - A stopped clock left run and clk_out high. run was held by
+       gate_latched, which only follows gate_q on a falling clk edge, so with
+       the core stopped high (control input at 0 V) en could not shut the IP
+       down (scratch logic bench: run, clk and clk_out still 1 100 us after
+       en fell).
+     - en cannot turn the IP off
+     - A new cell, en_late, follows en's rise within 12 ns and its fall after
+       12.5 to 35 us. The logic's hold is gated by en_late, so run falls with
+       no clock edge, and run low holds clk_pad and so clk_out low. The core
+       no longer stops (case 49).
+     - ctrl_bench cases with the core stopped high and low after 4 to 600
+       edges; en_late_block rows at every corner; the vctrl_zero row of the
+       sequence configuration (doc/notes/ctrl-sequence.md)
+   * - 46
+     - en falling in the high phase of the edge on which gate_q rises let run
+       fall while gate_latched was still low, and the clk fall that the hold
+       forced raced the clear of gate_q into gate_latched, which raised run
+       again with en low (scratch logic bench, 0 ns hold).
+     - the loop restarts for a cycle after en falls
+     - gate_q holds run as well, from the edge that sets it:
+       run = por_n & (en | en_late & (gate_q | gate_latched)).
+     - ctrl_bench: en falling at eight phases of edges 7 to 9, hold delays of
+       0 and 1 ns, 48 cases
+   * - 47
+     - After a drop of en for one clk period, ready = ready_q & en came back for
+       about two periods before the synchroniser cleared ready_q, with no new
+       count.
+     - ready rises without a settled clock
+     - Every drop of en clears the ready count at once, and the count restarts
+       through a synchroniser of its own.
+     - ctrl_bench checks every rise of ready, with drops of 0.5 to 20 periods at
+       two phases and one past en_late
+   * - 48
+     - The reset test passed only because its inputs started unknown: with
+       every input driven low from time zero it found 27 unknown outputs,
+       because the RTL's clears are edge-sensitive.
+     - the reset test did not test the reset
+     - The clears are computed in always_comb, which runs once at time zero.
+       The reset test drives its inputs from time zero and runs on the RTL and
+       on the routed netlist with the kit's cell models.
+     - ctrl_reset (both runs counted in one figure)
+   * - 49
+     - The core stopped inside the range that the integrator can reach. With
+       the control input at 0 V (a control DAC at reset) the integrator drove
+       vc up until I_vi exceeded I_top, the tail current fell to zero, and the
+       core stopped high after 16 edges (product top, tt); core_range read
+       0 MHz with vc at the supply at tt, slow and fast.
+     - clk_out stuck high, and with case 45 the IP could not be shut down
+     - A fixed 0.1 uA floor into the tails' diode, switched off with run, and
+       a limit on the multivibrator's pull-ups that follows the clamp current,
+       because below about 1.3 uA a tail at fast the pull-up carried the whole
+       tail and the core stopped. The floor is 0.35, 0.22 and 0.80 MHz at tt,
+       slow and fast, 0.14 to 0.30 of the 0.2 V lock (core_range, schematic).
+     - core_floor and core_floor_margin at every corner; the vctrl_zero rows
+       (product top, tt: clk_pad still running 10 us after en, three whole
+       pulses after en falls, run low 6.8 us after it) (doc/notes/core-floor.md)
+   * - 50
+     - The current row left out part of the IP: the bench clocked
+       monoloop_analog's load from the bench supply, so the logic, the clock
+       gate, the clk_out driver and the power-on reset drew nothing from vdd.
+     - the current figure was low by about 5 uA
+     - The current deck runs the logic, the power-on reset and en_late from
+       vdd, clocked by the loop, with clk_out into a kit clock buffer and
+       50 fF. At tt that adds 5.2 uA (238.1 against 232.9 uA, scratch runs of
+       this change).
+     - current (the locked row's description still names only the analog
+       loop's supplies)
+   * - 51
+     - core_range judged its lock points with a replica resistor of another
+       geometry than the loop's (221.99 against 223.05 kOhm at slow), so
+       core_vc_top, core_headroom and core_clamp read up to 0.5 % off.
+     - small error in three core rows
+     - core_range includes benches/replica.inc, the loop's own R segments and
+       C_F units.
+     - core_vc_top, core_headroom, core_clamp (doc/notes/core-floor.md)

@@ -20,12 +20,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ASYNCHRONOUS INPUTS
-# en passes a two-flop synchroniser and por_n is the asynchronous reset, so both
-# keep only a bound on their delay into the registers and no hold or removal check.
+# en passes two-flop synchronisers, and en, en_late and por_n clear registers
+# asynchronously, so all three keep only a bound on their delay into the registers
+# and no hold or removal check.
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside 0 [get_ports {en por_n}]
-set_max_delay 10 -ignore_clock_latency -from [get_ports {en por_n}]
-set_false_path -hold -from [get_ports {en por_n}]
+set_input_delay {*}$outside 0 [get_ports {en en_late por_n}]
+set_max_delay 10 -ignore_clock_latency -from [get_ports {en en_late por_n}]
+set_false_path -hold -from [get_ports {en en_late por_n}]
 
 # OUTPUTS
 # run and ready go to the analog loop, which samples neither on clk.

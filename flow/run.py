@@ -15,7 +15,7 @@ RESULTS = WORK / "results" / "sky130hd" / "monoloop_ctrl" / "base"
 REPORTS = WORK / "reports" / "sky130hd" / "monoloop_ctrl" / "base"
 NETLIST = ROOT / "circuits" / "monoloop_ctrl.spice"
 
-PORTS = ["clk", "en", "por_n", "run", "ready", "clk_out"]
+PORTS = ["clk", "en", "en_late", "por_n", "run", "ready", "clk_out"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 PHYSICAL = re.compile(r"sky130_fd_sc_hd__(fill|tapvpwrvgnd|decap)")
 

@@ -3,9 +3,12 @@
 
 module monoloop_ctrl_reset;
 
-  logic clk;
-  logic en;
-  logic por_n;
+  // Every input is driven from time zero, so no edge on the reset reaches the
+  // registers and only the level of por_n can clear them, as in the kit's cells.
+  logic clk     = 1'b0;
+  logic en      = 1'b0;
+  logic en_late = 1'b0;
+  logic por_n   = 1'b0;
   wire  run;
   wire  ready;
   wire  clk_out;
@@ -15,6 +18,7 @@ module monoloop_ctrl_reset;
   monoloop_ctrl dut (
     .clk     (clk),
     .en      (en),
+    .en_late (en_late),
     .por_n   (por_n),
     .run     (run),
     .ready   (ready),
@@ -36,35 +40,50 @@ module monoloop_ctrl_reset;
     end
   endtask
 
+  task automatic clock(input int cycles, input string when);
+    repeat (cycles) begin
+      #25 clk = 1'b1;
+      check(when);
+      #25 clk = 1'b0;
+      check(when);
+    end
+  endtask
+
   initial begin
-    // Supply ramp: every input unknown, then por_n low
-    #10;
-    por_n = 1'b0;
-    #10;
-    en  = 1'b1;
-    clk = 1'b0;
+    // Supply ramp with every input low, then en tied high
+    #1000;
+    check("por_n low, every input low");
+    en = 1'b1;
+    #20 en_late = 1'b1;
     #1000;
     check("por_n low, en high");
-    en = 1'b0;
+
+    // Released with en high, as with en tied high
+    por_n = 1'b1;
     #100;
-    check("por_n low, en low");
+    check("por_n released, en high, no clk edge yet");
+    clock(12, "en high, clock running");
+
+    // Power-on reset again while the gate is open
+    por_n = 1'b0;
+    #100;
+    check("por_n low again");
 
     // Released with en low, clock held
+    en = 1'b0;
+    #20 en_late = 1'b0;
     por_n = 1'b1;
     #100;
     check("por_n released, en low");
 
     // Enabled, a few loop cycles
     en = 1'b1;
+    #20 en_late = 1'b1;
     #100;
     check("en high, no clk edge yet");
-    repeat (12) begin
-      #25 clk = 1'b1;
-      #25 clk = 1'b0;
-      check("en high, clock running");
-    end
+    clock(12, "en high, clock running");
 
-    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown outputs: %0d", unknown_outputs);
     $finish;
   end
 

@@ -99,3 +99,28 @@ def test_pad_load_holds_the_roots_of_the_routed_clock_tree():
     load = (ROOT / "benches" / "pad_load.inc").read_text()
     assert cells_on(ctrl, "clk", 1)
     assert cells_on(load, "clk_pad", 1) == cells_on(ctrl, "clk", 1)
+
+
+def test_current_deck_runs_the_logic_and_the_por_from_the_ip_supply():
+    ctrl = (ROOT / "circuits" / "monoloop_ctrl.spice").read_text()
+    subckt = next(line for line in ctrl.splitlines() if line.startswith(".subckt monoloop_ctrl"))
+    assert tuple(subckt.split()[2:]) == make_decks.CTRL_PORTS
+    text = make_decks.deck("current", make_decks.BENCHES["current"])
+    lines = text.splitlines()
+    xctrl = next(line for line in lines if line.startswith("Xctrl "))
+    nets = dict(zip(make_decks.CTRL_PORTS, xctrl.split()[1:-1]))
+    assert nets["vdd"] == "vdd" and nets["vss"] == "0"
+    assert nets["clk"] == "clock" and nets["clk_out"] == "clk_out"
+    assert "Xpor vdd 0 por_n por" in lines
+    # the customer load and the bench's enable buffer stay on the bench supply
+    assert "Xload clk_out 0 0 vddb vddb customer sky130_fd_sc_hd__clkbuf_4" in lines
+    assert "Xload vddb 0 clock pad_load" not in lines
+    assert ".option reltol=1e-4 trtol=7" in lines
+    assert text.index("clk_out missed clock edges") < text.index("meas tran i_vdd")
+
+
+def test_only_the_current_deck_adds_the_logic_to_the_analog_top():
+    for name, spec in make_decks.BENCHES.items():
+        text = make_decks.deck(name, spec)
+        assert ("Xctrl " in text) == (name == "current"), name
+        assert ("v(clk_out)" in text) == (name == "current"), name

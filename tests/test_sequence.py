@@ -168,6 +168,40 @@ def test_disable_takes_one_run_a_folder(tmp_path):
         post.disable(tmp_path / "p0", runs + runs)
 
 
+# CONTROL AT 0 V
+
+def vctrl_zero_folder(folder, waves, en_fall=3.03e-6):
+    folder.mkdir()
+    write_waves(folder / "wave_v0.txt", waves)
+    (folder / "runs.txt").write_text(f"tag=v0 vdd={VDD} enable=5e-07 en_fall={en_fall}\n")
+    return measure.read_runs(folder / "runs.txt")
+
+
+def test_vctrl_zero_known_answer(tmp_path):
+    figures = post.vctrl_zero(tmp_path / "v0", vctrl_zero_folder(tmp_path / "v0", disable_waves()))
+    # clk_pad runs from 2.1 us, so 10 rising edges fall in the 3 us before en at 3.03 us
+    assert figures["pad_edges_before"] == 10
+    assert figures["pulses"] == 3
+    assert figures["stopped"] == 1
+    assert figures["run_fall_us"] == pytest.approx(0.345, abs=0.002)
+
+
+def test_vctrl_zero_fails_a_stopped_core(tmp_path):
+    # the core stopped high at 2.45 us with the gate open: clk_out stays high, run stays up
+    waves = disable_waves(run_falls=False)
+    stopped = waves["time"] > 2.45e-6
+    waves["v(xdut.clk_pad)"][stopped] = VDD
+    waves["v(clock)"][stopped] = VDD
+    with pytest.raises(MeasureError):
+        post.vctrl_zero(tmp_path / "v0", vctrl_zero_folder(tmp_path / "v0", waves))
+
+
+def test_vctrl_zero_fails_a_run_that_stays_up(tmp_path):
+    runs = vctrl_zero_folder(tmp_path / "v0", disable_waves(run_falls=False))
+    with pytest.raises(MeasureError):
+        post.vctrl_zero(tmp_path / "v0", runs)
+
+
 def test_missing_wave_fails(tmp_path):
     (tmp_path / "runs.txt").write_text("tag=powerup vdd=1.8 ramp_start=1e-6 ramp_end=1.1e-5\n")
     with pytest.raises(MeasureError):

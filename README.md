@@ -21,16 +21,17 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the wh
 
 | Block | File | Contents |
 |---|---|---|
-| multivibrator | circuits/multivibrator.spice | lvt NMOS cross-coupled pair, 1 pF MIM C_T, NMOS diode clamps, start-up hold |
-| tails | circuits/tails.spice | I_top as V_GS/R of an lvt device less a fixed part from ibias, less an NMOS V-to-I on vc, RC filter on the tails' gate line, two matched NMOS tails |
+| multivibrator | circuits/multivibrator.spice | lvt NMOS cross-coupled pair, 1 pF MIM C_T, NMOS diode clamps, pull-ups through a limit that follows the clamp current, start-up hold |
+| tails | circuits/tails.spice | I_top as V_GS/R of an lvt device less a fixed part from ibias, less an NMOS V-to-I on vc, a fixed floor of 0.1 µA so that the core never stops (0.22 to 0.80 MHz with vc at the supply), RC filter on the tails' gate line, two matched NMOS tails |
 | fvc_phases | circuits/fvc_phases.spice | FVC phase generator (non-overlapping plate B phases, lagging plate A phases, soft and finish dump), reset hold with its wake delay |
 | fvc | circuits/fvc.spice | drawn: 8-unit C_F array in a dummy ring, full m4 top plates, a bottom plate for each unit and metal fill obstruction, flip switches, 200 kΩ R, 12 pF C_int array, reset switches |
 | opamp | circuits/opamp.spice | drawn: lvt PMOS pair in a mirror-antisymmetric common-centroid order with two dummies at each end of its diffusion, folded into NMOS sinks in balanced islands, PMOS second stage, Miller compensation, bias master, wake switch; every mirror's reference in the same dummied islands as its copies |
 | output_buffer | circuits/output_buffer.spice | lvt-loaded comparator, separate drivers for the FVC clock and the pad |
 | monoloop_analog | circuits/monoloop_analog.spice | the blocks joined |
-| por | circuits/por.spice | power-on reset: a slow PMOS-charged ramp and a Schmitt trigger, por_n low until 2 to 10 µs after the supply is up |
-| monoloop_ctrl | rtl/monoloop_ctrl.sv, circuits/monoloop_ctrl.spice | enable synchroniser, clock gate (kit ICG) opening on clk_pad edge 9, ready on edge 512, power-down with whole pulses; the SPICE netlist is written by `make flow` |
-| monoloop | circuits/monoloop.spice | product top: por, monoloop_ctrl and monoloop_analog, vc_init tied to vref |
+| por | circuits/por.spice | power-on reset with a supply threshold: the supply against itself (a divider to vdd/3 into a hvt PMOS and an NMOS) with about 100 mV of hysteresis, a path for fast drops, a delay ramp and a Schmitt trigger; releases at 1.27 to 1.55 V on a 1 ms ramp and resets below 1.18 to 1.42 V |
+| en_late | circuits/en_late.spice | en with its fall delayed by 12.5 to 35 µs (a PMOS-charged ramp and a Schmitt trigger), so that run can fall with no clock edge |
+| monoloop_ctrl | rtl/monoloop_ctrl.sv, circuits/monoloop_ctrl.spice | enable synchroniser, clock gate (kit ICG) opening on clk_pad edge 9, ready on edge 512 of a count that every drop of en restarts, power-down with whole pulses, and a way down through en_late when the clock has stopped; the SPICE netlist is written by `make flow` |
+| monoloop | circuits/monoloop.spice | product top: por, en_late, monoloop_ctrl and monoloop_analog, vc_init tied to vref |
 
 ## Ports
 
@@ -42,7 +43,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the wh
 | vref | input | 1.0 V, source impedance up to 1 kΩ |
 | ibias | input | 5 µA sunk by the IP |
 | clk_out | output | square wave, 2 to 10 MHz at typical; opens on the ninth clock after enable |
-| ready | output | high from the 512th clock after enable, once the frequency has settled |
+| ready | output | high from the 512th clock after enable with en high throughout, once the frequency has settled |
 
 ## Results
 

@@ -15,3 +15,5 @@ All three are schematic runs of `signoff sim signoff/monoloop.toml por_block --c
 The delay still scales with the supply's rise time, so a supply that rises much more slowly than 10 us can reach release before it is complete. No ramp other than 10 us was simulated.
 
 Below about 0.7 V of supply the cell does not hold por_n low. In the power-up bench (benches/powerup.sp, tt) por_n follows the supply at 65 to 76 % of it up to 0.46 V while vdd is at 0.61 V, and run follows it to 0.37 V. Near 0.7 V the trigger takes hold and every output drops to 0 V until release. The kit's logic does not switch at that supply, and the bench shows the logic starting cleared, but a designer using the cell below 0.7 V must not rely on por_n there. The row powerup_run_low judges run only once the supply has passed half its final value.
+
+This cell has since been replaced by a reset with a supply threshold of its own, because it released far below the lowest specified supply on slower ramps and did not see a brown-out (doc/notes/por-threshold.md).

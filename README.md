@@ -49,35 +49,40 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the wh
 
 The datasheet, doc/datasheet.md, holds every row of both configurations with its limit, worst figure, corner, source and run, the ports and operating conditions, and plots of frequency against control voltage and of settling from enable. doc/make_datasheet.py writes it and its plots from the reports of a whole run. The table below is a summary.
 
-All figures are from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit d7e8fd1 on 2026-12-26. fvc and opamp are simulated from their extracted layouts in every bench, through the project's own netlists with each finger's sa and sb (extracted core), the other analog blocks are schematic, and the logic is its routed netlist of kit cells.
+All figures are from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit c5a58d3 on 2026-12-26. fvc and opamp are simulated from their extracted layouts in every bench, through the project's own netlists with each finger's sa and sb (extracted core), the other analog blocks are schematic, and the logic is its routed netlist of kit cells.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function (error from enable at 0.6 V, product top with its logic) | at most 1.5 % | 0.0466 % | fast | extracted core |
-| first_clk_out (en to the first clk_out edge, own row) | at most 20 us | 3.65 us | fast | extracted core |
-| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.141 % | fast | extracted core |
-| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.039 % | fast | extracted core |
+| function (error from enable at 0.6 V, product top with its logic) | at most 1.5 % | 0.0484 % | fast | extracted core |
+| first_clk_out (en to the first clk_out edge, own row) | at most 20 us | 3.52 us | fast | extracted core |
+| accuracy (0.2, 0.6 and 1.0 V) | at most 1.5 % | 0.145 % | fast | extracted core |
+| linearity (five points, % of 8 MHz) | at most 1.0 % | 0.040 % | fast | extracted core |
 | mismatch (sigma at 6 MHz, 30 seeds) | at most 0.06 MHz | 0.027 MHz | tt | extracted core |
-| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.062 % | fast | extracted core |
-| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.055 % | fast, 27 C | extracted core |
-| settle (within 1 % from enable, on clk_pad) | at most 20 us | 10.3 us | slow | extracted core |
-| ringing (last 10 us, peak to peak) | at most 1.0 % | 0.23 % | fast | extracted core |
+| tempco (f R C at 0 and 85 C against 27 C, 0.2 and 1.0 V control) | at most 0.5 % | 0.057 % | fast | extracted core |
+| supply (1.62 against 1.98 V, 0.2 and 1.0 V control) | at most 0.5 % | 0.045 % | fast, 27 C | extracted core |
+| settle (within 1 % from enable, on clk_pad) | at most 20 us | 10.0 us | slow | extracted core |
+| ringing (last 10 us, peak to peak) | at most 1.0 % | 0.23 % | tt | extracted core |
 | startup (vc_init at vss and at vdd) | locked | locked | every corner | extracted core |
 | opamp_pm (into the fvc, tails and core) | at least 50 deg | 55.5 deg | fast | extracted core |
 | core_pm (core configuration) | at least 50 deg | 55.5 deg | fast | extracted core |
 | fvc_charge (charge a cycle against C_F·Vref, core configuration) | within 0.73 % | 0.553 % | fast | extracted core |
-| current at 10 MHz | at most 300 uA | 233 uA | tt | extracted core |
-| model (against the loop at 0.2, 0.6 and 1.0 V) | at most 0.5 % | 0.062 % | fast | model against extracted core |
+| current at 10 MHz (the loop, the logic, the power-on reset, en_late and the clk_out driver into its load) | at most 300 uA | 238 uA | tt | extracted core |
+| model (against the loop at 0.2, 0.6 and 1.0 V) | at most 0.5 % | 0.067 % | fast | model against extracted core |
 | ctrl_bench, ctrl_reset (Icarus) | 0 | 0 and 0 | | RTL |
-| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (stock flow, 5 % derate) | 0, at least 0 ns | 0, 0.690 ns, 0.171 ns | | routed |
-| core_clamp (core reach over the locked top, own row) | at least 1.2 | 1.288 | slow | schematic |
+| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (stock flow, 5 % derate) | 0, at least 0 ns | 0, 0.412 ns, 0.134 ns | | routed |
+| core_clamp (core reach over the locked top, own row) | at least 1.2 | 1.324 | slow | schematic |
+| core_floor, core_floor_margin (core with vc at the supply, own rows) | at least 0.1 MHz, at most 0.5 of the 0.2 V lock | 0.221 MHz, 0.304 | slow, fast | schematic |
 | start_sum_low (lowest sum after enable, own row) | at least -0.3 V | -0.136 V | slow | extracted core |
-| por_release, por_delay (own rows, 10 us ramp) | at least 95 %, at least 1 us | 99.99 %, 2.09 us | tt, fast | schematic |
+| por_release, por_delay (own rows, 10 us ramp) | at least 95 %, at least 1 us | 99.999 %, 3.01 us | slow, fast | schematic |
+| por_release_1ms (own rows; the minimum is 50 mV above each corner's lowest locking supply) | at most 1.62 V; at least 1.25, 1.35, 1.15 V | 1.453, 1.553, 1.271 V (tt, slow, fast) | every corner | schematic |
+| por_fall, por_hysteresis, por_dip (own rows) | at least 1.1 V, at least 50 mV, reset | 1.178 V, 93.6 mV, reset | fast | schematic |
+| en_late_delay (own rows) | 10 to 60 us | 12.5 to 35.4 us | fast, slow | schematic |
+| vctrl_zero (product top with the control input at 0 V, own rows) | running; 3 whole pulses; run down in at most 12 us | 2 edges in 5 us; 3 pulses, 100 %; 6.80 us | tt | extracted core |
 | jitter at 10 MHz (stretch, estimate from .noise) | at most 0.1 % | 0.123 %, missed | fast | schematic |
 
-Both configurations end SIGNOFF PASS in that run, and every planted fault is caught. The run took 69.3 min and 360.6 CPU-minutes on 8 cores, which it shared with other simulations, against the CI budget of 150 CPU-minutes, which stays unmet (signoff/pending, doc/notes/ci-time.md). The run of 01aa1ce, before the drawn core's stress dummies and plates, took 50.9 min and 319.8 CPU-minutes; against it the accuracy figure rose from 0.093 to 0.141 % at fast, which was not traced to one cause, and the fast-corner phase margin fell from 59.7 to 55.5 deg, because the own netlists leave out Magic's coupling through the Miller capacitor's plate (doc/notes/mim-plate-coupling.md).
+Both configurations end SIGNOFF PASS in that run, and every planted fault is caught. The run took 63.1 min and 411.3 CPU-minutes on 8 cores, against the CI budget of 150 CPU-minutes, which stays unmet (signoff/pending, doc/notes/ci-time.md). The run of 01aa1ce, before the drawn core's stress dummies and plates, took 50.9 min and 319.8 CPU-minutes; against it the accuracy figure rose from 0.093 to 0.145 % at fast, which was not traced to one cause, and the fast-corner phase margin fell from 59.7 to 55.5 deg, because the own netlists leave out Magic's coupling through the Miller capacitor's plate (doc/notes/mim-plate-coupling.md).
 
-The disable and power-up benches run the product top at tt. With en dropped at eight phases of clk_pad, clk_out gave exactly three more pulses each time, its shortest high pulse was 100.0 % of clk_pad's high time, and run fell after the last pulse every time. At power-up with en tied to vdd, run stayed low until por_n rose (0.001 % of vdd once vdd had passed half its value), rose 0.53 ns after por_n, and clk_out opened on edge 9, 6.75 us after the ramp ended, with ready low. The core configuration passes DRC (KLayout and Magic), LVS, core_pm and fvc_charge, and catches both planted layout faults (a C_F unit's missing via by LVS, m4 straps across the C_F gaps by fvc_charge). The op-amp's offset sigma is 1.30 mV against the 1.5 mV budget (tt, 30 samples). The jitter bench has no drawn block in it. The range crossings are in doc/notes/crossings.md.
+The disable and power-up benches run the product top at tt. With en dropped at eight phases of clk_pad, clk_out gave exactly three more pulses each time, its shortest high pulse was 100.0 % of clk_pad's high time, and run fell after the last pulse every time. At power-up with en tied to vdd, run stayed low until por_n rose (0.001 % of vdd once vdd had passed half its value), rose 0.66 ns after por_n, and clk_out opened on edge 9, 8.20 us after the ramp ended, with ready low. The core configuration passes DRC (KLayout and Magic), LVS, core_pm and fvc_charge, and catches both planted layout faults (a C_F unit's missing via by LVS, m4 straps across the C_F gaps by fvc_charge). The op-amp's offset sigma is 1.30 mV against the 1.5 mV budget (tt, 30 samples). The jitter bench has no drawn block in it. The range crossings are in doc/notes/crossings.md.
 
 The decks with the product top (function, disable, power-up) run at reltol 1e-4 with the KLU solver, because at 3e-4 one time step can span the logic's clock tree and a flip-flop takes a wrong state (doc/notes/function-fast-count.md, doc/notes/pad-edge-count.md). The function deck counts 28 cycles of Vctrl/(R·C_F·Vref) after a wait from enable of the reset hold and ten loop time constants of its corner (20 us at slow, 15 us at tt and 12 us at fast), and the settle and startup decks read the whole start from enable at reltol 3e-4. The accuracy, linearity, mismatch, tempco, supply and current decks, and the model bench's loop runs, read a settled frequency and start near lock instead. run is high from the operating point, and the deck steps the transient from clock edge to clock edge, estimates the loop's own lock from the drift of vc, and moves vc there by short charge pulses into the summing node. It then counts 22 cycles at reltol 3e-4 and trtol 3 (doc/notes/lock-preset.md, doc/notes/ci-time.md).
 

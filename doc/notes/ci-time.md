@@ -190,3 +190,18 @@ The clean-clone CI run of d7e8fd1 (2026-12-26), the first with the drawn core's 
 - The machine ran three other simulation jobs beside CI for most of the run, at a load average of about 10 on 8 cores, which lengthens the wall time and, through shared cores and caches, also the CPU time.
 
 The loop decks themselves did not grow: one loop run of the current bench took 122.4 CPU-s against 124.8 CPU-s on the old layout (above).
+
+## The control and power-on repairs
+
+The clean-clone CI run of c5a58d3 (2026-12-26), alone on the machine, took 411.3 CPU-minutes and 63.1 min. It adds the whole-IP current deck, the vctrl_zero run, the reset's four ramps and the en_late cell, and core_range reruns every point near the core's new floor for 40 us. The summed wall time of each bench's runs, which is close to their CPU because each run is one thread, gives the new parts:
+
+| Bench | Run of d7e8fd1 (min) | Run of c5a58d3 (min) | Cause |
+|---|---|---|---|
+| current | 3.1 | 13.4 | the logic's kit cells and the reset on vdd, at reltol 1e-4 with KLU |
+| vctrl_zero | | 8.7 | new: the product top for 22 us with the control input at 0 V |
+| core_range | 5.8 | 7.7 | reruns of 40 us near the floor |
+| por_block | 0.1 | 0.8 | four copies, 1 ms ramps |
+| en_late_block | | 0.1 | new |
+| planted faults (wall) | 8.5 | 10.3 | the faults' reruns of the same rows |
+
+That is about 24 CPU-minutes. The rest of the 50.7 CPU-minutes between the two runs was not traced: the run of d7e8fd1 shared its cores with three other jobs, so the two totals do not compare bench for bench, and the loop decks' own summed wall times fell in this run (supply 72.5 to 58.4 min, function 64.6 to 52.2 min) while CPU rose. The CI budget of 150 CPU-minutes stays unmet (signoff/pending).

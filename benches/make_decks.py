@@ -184,9 +184,16 @@ Xload clk_out 0 0 vddb vddb customer sky130_fd_sc_hd__clkbuf_4
 Cload clk_out 0 50f
 """
 
-# Ports in the order of the .subckt line of circuits/monoloop_ctrl.spice, which
-# circuits/monoloop.spice follows too. A port added to the logic must be added here.
-CTRL_PORTS = ("clk", "en", "en_late", "por_n", "run", "ready", "clk_out", "vdd", "vss")
+# The logic's ports in the order of its routed netlist, which make flow writes. A port
+# added to the logic needs its net in LOGIC_NETS, or the deck is not written.
+def ctrl_ports():
+    netlist = (HERE.parent / "circuits" / "monoloop_ctrl.spice").read_text()
+    for line in netlist.splitlines():
+        if line.startswith(".subckt monoloop_ctrl "):
+            return tuple(line.split()[2:])
+    raise SystemExit("make_decks.py: circuits/monoloop_ctrl.spice has no .subckt monoloop_ctrl line")
+
+
 LOGIC_NETS = {"clk": "clock", "en": "en_logic", "en_late": "en_late", "por_n": "por_n", "run": "run_logic",
               "ready": "ready", "clk_out": "clk_out", "vdd": "vdd", "vss": "0"}
 
@@ -470,7 +477,11 @@ def deck(name, spec):
     if product:
         text += TOP_PRODUCT
     elif logic:
-        text += TOP_LOGIC.format(ctrl=" ".join(LOGIC_NETS[port] for port in CTRL_PORTS))
+        ports = ctrl_ports()
+        unknown = [port for port in ports if port not in LOGIC_NETS]
+        if unknown:
+            raise SystemExit(f"make_decks.py: no net for the logic's port {', '.join(unknown)}")
+        text += TOP_LOGIC.format(ctrl=" ".join(LOGIC_NETS[port] for port in ports))
     else:
         text += TOP_INIT if moves_init else TOP_ANALOG
     if preset:

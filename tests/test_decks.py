@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -102,13 +104,13 @@ def test_pad_load_holds_the_roots_of_the_routed_clock_tree():
 
 
 def test_current_deck_runs_the_logic_and_the_por_from_the_ip_supply():
-    ctrl = (ROOT / "circuits" / "monoloop_ctrl.spice").read_text()
-    subckt = next(line for line in ctrl.splitlines() if line.startswith(".subckt monoloop_ctrl"))
-    assert tuple(subckt.split()[2:]) == make_decks.CTRL_PORTS
+    ports = make_decks.ctrl_ports()
+    assert ports[0] == "clk" and len(ports) == len(set(ports))
     text = make_decks.deck("current", make_decks.BENCHES["current"])
     lines = text.splitlines()
     xctrl = next(line for line in lines if line.startswith("Xctrl "))
-    nets = dict(zip(make_decks.CTRL_PORTS, xctrl.split()[1:-1]))
+    nets = dict(zip(ports, xctrl.split()[1:-1]))
+    assert nets["en_late"] == "en_late" and nets["por_n"] == "por_n"
     assert nets["vdd"] == "vdd" and nets["vss"] == "0"
     assert nets["clk"] == "clock" and nets["clk_out"] == "clk_out"
     assert "Xpor vdd 0 por_n por" in lines
@@ -124,3 +126,9 @@ def test_only_the_current_deck_adds_the_logic_to_the_analog_top():
         text = make_decks.deck(name, spec)
         assert ("Xctrl " in text) == (name == "current"), name
         assert ("v(clk_out)" in text) == (name == "current"), name
+
+
+def test_current_deck_refuses_a_logic_port_with_no_net(monkeypatch):
+    monkeypatch.setattr(make_decks, "ctrl_ports", lambda: ("clk", "en", "scan_in", "vdd", "vss"))
+    with pytest.raises(SystemExit):
+        make_decks.deck("current", make_decks.BENCHES["current"])

@@ -11,7 +11,7 @@ from running the block benches at the crossings of the ranges. Cases 29 to 34
 cover the control logic and the power-on reset, and cases 35 and 36 the CI time
 of the whole circuit with its logic. Cases 37 to 43 come from a review of the drawn
 core against the kit's models, and from the more faithful extracted netlist that it led to.
-Cases 44 to 51 come from a review of the control logic, the power-on reset and
+Cases 44 to 52 come from a review of the control logic, the power-on reset and
 the product top as a microcontroller integrates them.
 
 .. list-table::
@@ -496,3 +496,9 @@ the product top as a microcontroller integrates them.
      - core_range includes benches/replica.inc, the loop's own R segments and
        C_F units.
      - core_vc_top, core_headroom, core_clamp (doc/notes/core-floor.md)
+   * - 52
+     - Reset thresholds read as for every part: sf at 0 °C never releases at
+       1.62 V; fs at 85 °C falls below the locking supply.
+     - misleads a user
+     - Stated for tt, slow and fast; skewed cases named.
+     - README.md, doc/datasheet.in.md

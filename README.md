@@ -28,7 +28,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, and the wh
 | opamp | circuits/opamp.spice | drawn: lvt PMOS pair in a mirror-antisymmetric common-centroid order with two dummies at each end of its diffusion, folded into NMOS sinks in balanced islands, PMOS second stage, Miller compensation, bias master, wake switch; every mirror's reference in the same dummied islands as its copies |
 | output_buffer | circuits/output_buffer.spice | lvt-loaded comparator, separate drivers for the FVC clock and the pad |
 | monoloop_analog | circuits/monoloop_analog.spice | the blocks joined |
-| por | circuits/por.spice | power-on reset with a supply threshold: the supply against itself (a divider to vdd/3 into a hvt PMOS and an NMOS) with 95 to 135 mV of hysteresis, a path for fast drops, a delay ramp and a Schmitt trigger; releases at 1.27 to 1.55 V on a 1 ms ramp and resets below 1.18 to 1.42 V at tt, slow and fast; at sf and 0 °C it does not release at 1.62 V |
+| por | circuits/por.spice | power-on reset with a supply threshold: the supply against itself (a divider to vdd/3 into a hvt PMOS and an NMOS) with 94 to 136 mV of hysteresis, a path for fast drops, a delay ramp and a Schmitt trigger; releases at 1.27 to 1.55 V on a 1 ms ramp and resets below 1.18 to 1.42 V at tt, slow and fast; at sf and 0 °C it does not release at 1.62 V |
 | en_late | circuits/en_late.spice | en with its fall delayed by 12.5 to 35 µs (a PMOS-charged ramp and a Schmitt trigger), so that run can fall with no clock edge |
 | monoloop_ctrl | rtl/monoloop_ctrl.sv, circuits/monoloop_ctrl.spice | enable synchroniser, clock gate (kit ICG) opening on clk_pad edge 9, ready on edge 512 of a count that every drop of en restarts, power-down with whole pulses, and a way down through en_late when the clock has stopped; the SPICE netlist is written by `make flow` |
 | monoloop | circuits/monoloop.spice | product top: por, en_late, monoloop_ctrl and monoloop_analog, vc_init tied to vref |

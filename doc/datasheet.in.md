@@ -43,8 +43,8 @@ The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capac
 
 ## Start and stop
 
-- A power-on reset with its own supply threshold holds run low and clears the control logic while vdd rises. It releases once the supply has passed its threshold, 1.45 V at tt, 1.55 V at slow and 1.27 V at fast on a 1 ms ramp from 0 V, and at least 1 µs after a 10 µs ramp ends. Each threshold lies at least 170 mV above the lowest supply at which the loop still locks within 1 % at that corner (por_block, schematic, in the run that the table below comes from; doc/notes/por-threshold.md). These hold at tt, slow and fast. At the skewed sf corner and 0 °C the reset does not release on a ramp to 1.62 V, so the IP stays in reset there whatever en does. At tt, slow and fast en may therefore be tied high.
-- Brown-out: when the supply falls below 1.35 V (tt), 1.42 V (slow) or 1.18 V (fast), 95 to 135 mV under the release threshold, por_n falls and resets the logic and the loop, which start again from reset once the supply is back above the release threshold. A dip to 1.0 V for 20 µs resets the IP at every corner. A supply drop of 0.4 V (tt) to 0.6 V (fast) within a microsecond also resets it, even when the supply stays above the falling threshold. At the skewed fs corner and 85 °C both thresholds lie below the lowest supply at which the loop locks, so a slow sag there can leave ready high with the clock far off or stopped.
+- A power-on reset with its own supply threshold holds run low and clears the control logic while vdd rises. It releases once the supply has passed its threshold, 1.45 V at tt, 1.55 V at slow and 1.27 V at fast on a 1 ms ramp from 0 V, and at least 1 µs after a 10 µs ramp ends. Each threshold lies at least 170 mV above the lowest supply at which the loop still locks within 1 % at that corner (por_block, schematic, in the run that the table below comes from; doc/notes/por-threshold.md). These hold at tt, slow and fast. At the skewed sf corner and 0 °C the reset does not release on a ramp to 1.62 V, so after such a ramp the IP stays in reset there whatever en does (scratch por_block runs of 0350b5d, schematic; doc/notes/por-threshold.md). At tt, slow and fast en may therefore be tied high.
+- Brown-out: when the supply falls below 1.35 V (tt), 1.42 V (slow) or 1.18 V (fast), 94 to 136 mV under the release threshold, por_n falls and resets the logic and the loop, which start again from reset once the supply is back above the release threshold. A dip to 1.0 V for 20 µs resets the IP at every corner. A supply drop of 0.4 V (tt) to 0.6 V (fast) within a microsecond also resets it, even when the supply stays above the falling threshold. At the skewed fs corner and 85 °C both thresholds lie below the lowest supply at which the loop locks, so a slow sag there can leave ready high with the clock far off or stopped (scratch por_block and supply runs of 0350b5d, reset schematic, fvc and opamp extracted; doc/notes/por-threshold.md).
 - When en is high, run rises and the loop starts from vc = Vref, which lies inside the locking range at every corner.
 - en is synchronised to the loop clock by two flip-flops. clk_out opens through the kit's clock gate in a low phase after 8 whole clock edges, so it starts with a whole pulse.
 - ready rises on clock edge 512 of a count that starts when en rises and restarts at every drop of en, however short. The count was set from the core's fast clamp of 20.3 MHz, above the 20.2 MHz of the present core, so ready never rises before the frequency is within 1 % (settle row and settling plot).

@@ -86,4 +86,27 @@ The figures in this section and under Limits come from scratch decks, run with n
 - A fast drop resets even when the supply stays above the falling threshold: 0.4 V within 1 us at tt (to 1.4 V) and 0.6 V at fast (to 1.38 V), while 0.3 V (tt) and 0.5 V (fast) do not. Dips to 1.0 V with 2, 5 and 10 us edges all reset at every corner, because slower edges leave the comparator time to respond while the supply passes its falling threshold.
 - The release threshold spreads over about 300 mV between fast and slow, so at slow it lies only 67 mV below 1.62 V on the 1 ms ramp. Mismatch was not run.
 - por_n now rises 6.1 us after the 10 us ramp at tt, against 4.5 us for the previous cell. The power-up bench of the product top (benches/powerup.sp, 21 us of simulation, first clk_out edge within 10 us of the ramp's end) was not rerun. By the hold of 1.6 us and the eight edges of 0.1 us, its first clk_out edge should now come about 8 us after the ramp.
-- Only tt, slow and fast were run, not the crossings of the specification's ranges.
+- por_block runs tt, slow and fast only, not the crossings of the specification's ranges. The skewed corners below were run by hand and are outside the specification's corners.
+
+## Skewed process corners
+
+The comparator's threshold follows about 3(|Vtp| - Vtn) of its hvt PMOS and its NMOS, so it moves most where the two devices are skewed apart. The specification's process corners are typical, slow and fast, so no row covers sf or fs. The figures below come from scratch runs of the cell of 0350b5d. All are schematic. They are copies of por_block's deck from the clean-clone CI run of 0350b5d, run with ngspice, with the fet corner, temperature and supply changed and typical resistors and capacitors:
+
+| Figure | sf, 0 °C, 1.62 V | sf, 0 °C, 1.98 V | sf, 10 °C, 1.62 V | fs, 85 °C, 1.62 V | fs, 85 °C, 1.98 V |
+|---|---|---|---|---|---|
+| release_1ms_v | none | 1.680 | 1.620 | 1.128 | 1.141 |
+| fall_v | none | 1.582 | 1.557 | 0.955 | 0.954 |
+| hysteresis_mv | | 97 | 62 | 173 | 187 |
+| release_10us_v | none | 1.980 | 1.620 | 1.620 | 1.980 |
+| dip_reset | 0 | 1 | 1 | 1 | 1 |
+
+At sf, 0 °C and 1.62 V, por_n stayed below 30 mV through the 10 µs ramp, the 1 ms ramp and its hold, so the deck failed its measures. In the same run, the copy that steps from 1.0 V back to 1.62 V within 1 µs, 72 µs into the run, released at about 84 µs and stayed high. The cell holds whichever state it has there, because 1.62 V lies between its falling and release thresholds (1.58 and 1.68 V at 1.98 V).
+
+At fs and 85 °C both thresholds lie below the lowest supply at which the loop locks. In scratch copies of the supply deck from the same CI run (fvc and opamp extracted, the rest schematic), with the fs corner at 85 °C, typical resistors and capacitors and one control voltage each, the loop was:
+
+| Supply | 0.2 V control | 1.0 V control |
+|---|---|---|
+| 1.14 V | +0.18 % | +30.6 % (12.64 against 9.68 MHz) |
+| 0.96 V | +27 % (2.47 against 1.94 MHz) | stopped: 3 rising edges in 200 µs, then low |
+
+The 0.96 V errors are from the mean period of the last 50 cycles, because the halves of the window differ by 0.051 % and are not settled by the loop benches' rule. At 1.0 V control and 1.14 V the deck's lock preset ended at its cap of 6 points, and the halves differ by 0.058 %.
